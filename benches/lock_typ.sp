@@ -6,17 +6,21 @@
 .param code={code_11g0}
 .param tstop={320/finj}
 .param vstart={vdd/2}
+.param powerup=1
+.param atone=0.6325
 
-* supply, 100 ps ramp
-vdd vdd 0 pwl(0 0 100p {vdd})
+* supply, 100 ps ramp; with powerup=0 the run starts from the operating point, oscillator at rest
+vdd vdd 0 pwl(0 {vdd*(1-powerup)} 100p {vdd})
 * reference current, ramped just after the supply as the bench's bias source would be
-ibias vdd ibias pwl(0 0 100p 0 200p 100u)
+ibias vdd ibias pwl(0 {100u*(1-powerup)} 100p {100u*(1-powerup)} 200p 100u)
 
-* tone: 0 dBm available from 50 ohm, with phase noise of -140 dBc/Hz at 1 MHz as a seeded random walk
-itone 0 phi trrandom(2 10p 0 0.198 0)
+* tone: 0 dBm available from 50 ohm, with phase noise of -140 dBc/Hz at 1 MHz as a seeded random walk;
+* samples every 100 ps, which keeps the noise density at 1 MHz and spares the solver a breakpoint
+* every 10 ps
+itone 0 phi trrandom(2 100p 0 0.0626 0)
 cphi phi 0 1u
 rphi phi 0 1e9
-btone src 0 v=0.6325*sin(2*pi*finj*time+v(phi))
+btone src 0 v=atone*sin(2*pi*finj*time+v(phi))
 rsrc src inj 50
 
 * band code through 1 kohm per pin

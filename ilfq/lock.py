@@ -10,6 +10,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from ilfq import bands, figures, measure, ngspice, trim
 
 ROOT = ngspice.ROOT
@@ -18,6 +20,7 @@ TOP = ROOT / "cells/ilfq.spice"
 COIL = ROOT / "models/inductor3.spice"
 CELLS = ["ilfq_vco", "ilfq_inj", "ilfq_pd", "ilfq_lpf", "ilfq_ota", "ilfq_bias"]
 WAVES = "lock_typ.txt"
+PROBE = "xdut.vctrl"
 
 SETTLE_FIRST = 80e-9
 SETTLE_LIMIT = 150e-9
@@ -42,6 +45,7 @@ class Setup:
     fout_ghz: float
     work: Path
     corner: str
+    top: Path = TOP
 
     @property
     def f_inj(self):
@@ -86,8 +90,12 @@ def from_signoff(environ, fout_ghz=None):
     return Setup(header, netlist, vdd, fout_ghz, work, environ.get("SIGNOFF_CORNER", "?"))
 
 
-def standalone(corner, fout_ghz, work=None, bench="lock"):
-    """Kit header and cell files for a run by hand, in a new folder under build/ unless WORK is given."""
+def standalone(corner, fout_ghz, work=None, bench="lock", cells=ROOT / "cells", seed=None):
+    """Kit header and cell files for a run by hand, in a new folder under build/ unless WORK is given.
+
+    CELLS is the folder of the leaf cells and the top level, a patched copy for a planted fault. SEED
+    draws one mismatch sample.
+    """
     if corner not in ngspice.CORNERS:
         raise BenchError(f"unknown corner {corner!r}; known: {', '.join(ngspice.CORNERS)}")
     if work is None:
@@ -98,17 +106,17 @@ def standalone(corner, fout_ghz, work=None, bench="lock"):
     work.mkdir(parents=True, exist_ok=True)
 
     header = work / "header.spice"
-    header.write_text(ngspice.kit_header(corner) + f'.include "{COIL}"\n')
+    header.write_text(ngspice.kit_header(corner, seed) + f'.include "{COIL}"\n')
     texts = []
     for cell in CELLS:
-        path = ROOT / "cells" / f"{cell}.spice"
+        path = Path(cells) / f"{cell}.spice"
         try:
             texts.append(path.read_text())
         except OSError as error:
             raise BenchError(f"cannot read {path}: {error.strerror}") from None
     netlist = work / "cells.spice"
     netlist.write_text("\n".join(texts))
-    return Setup(header, netlist, ngspice.CORNERS[corner]["vdd"], fout_ghz, work, corner)
+    return Setup(header, netlist, ngspice.CORNERS[corner]["vdd"], fout_ghz, work, corner, Path(cells) / "ilfq.spice")
 
 
 def arguments(bench, about):
@@ -116,14 +124,15 @@ def arguments(bench, about):
     parser.add_argument("--corner", help="run by hand at this corner (tt, slow, fast) instead of under signoff")
     parser.add_argument("--fout-ghz", help="output frequency in GHz (default: SIGNOFF_FOUT_GHZ)")
     parser.add_argument("--work", help="work folder for a run by hand (default: a new folder under build/)")
+    parser.add_argument("--seed", type=int, help="with --corner: one mismatch sample, drawn with this seed")
     return parser
 
 
 def setup_from(options, environ, bench, default_fout=None):
     fout_ghz = fout_from(options.fout_ghz, "--fout-ghz") if options.fout_ghz is not None else None
     if options.corner is None:
-        if options.work is not None:
-            raise BenchError("--work needs --corner; under signoff the work folder is SIGNOFF_DIR")
+        if options.work is not None or options.seed is not None:
+            raise BenchError("--work and --seed need --corner; under signoff they come from its environment")
         if fout_ghz is None and not environ.get("SIGNOFF_FOUT_GHZ") and default_fout is not None:
             fout_ghz = default_fout
         return from_signoff(environ, fout_ghz)
@@ -131,7 +140,7 @@ def setup_from(options, environ, bench, default_fout=None):
         if default_fout is None:
             raise BenchError("--corner needs --fout-ghz")
         fout_ghz = default_fout
-    return standalone(options.corner, fout_ghz, options.work, bench)
+    return standalone(options.corner, fout_ghz, options.work, bench, seed=options.seed)
 
 
 # --- decks ---------------------------------------------------------------------------------------
@@ -140,7 +149,7 @@ def number(value):
     return f"{value:.12g}"
 
 
-def build_deck(template, header, netlist, band_lines, overrides, extra=(), probes=(), title="lock"):
+def build_deck(template, header, netlist, band_lines, overrides, extra=(), probes=(), title="lock", top=TOP):
     """The lock_typ deck with our models, cells and band table in place of its includes, and its parameters overridden.
 
     The overrides go in one .param line just before .end, because ngspice takes the last value of a name.
@@ -155,7 +164,7 @@ def build_deck(template, header, netlist, band_lines, overrides, extra=(), probe
         raise BenchError("the deck template needs exactly one line '.include ../cells/ilfq.spice'")
     if len(INCLUDE_BANDS.findall(body)) != 1:
         raise BenchError("the deck template needs exactly one line '.include bands.inc'")
-    cells = "\n".join(f'.include "{path}"' for path in (header, netlist, TOP))
+    cells = "\n".join(f'.include "{path}"' for path in (header, netlist, top))
     body = INCLUDE_CELLS.sub(lambda _: cells, body)
     body = INCLUDE_BANDS.sub(lambda _: "\n".join(band_lines), body)
     if probes:
@@ -208,7 +217,7 @@ class Runner:
         self.count += 1
         folder = self.setup.work / f"{self.count:02d}_{label}"
         deck = build_deck(self.template, self.setup.header, self.setup.netlist, self.bands, overrides,
-                          extra, self.probes, title=f"{label} at {self.setup.corner}")
+                          extra, self.probes, title=f"{label} at {self.setup.corner}", top=self.setup.top)
         before = cpu_seconds()
         try:
             ngspice.run(deck, folder, minutes=30)
@@ -237,34 +246,49 @@ def logger(path):
 
 # --- trim and final run --------------------------------------------------------------------------
 
-def settle_runner(runner, vdd, f_inj, column="v(vtest)"):
-    """run(code) for ilfq.trim: a closed-loop run at CODE that starts from the last settled VTEST.
+def settle_runner(runner, vdd, f_inj):
+    """run(code) for ilfq.trim: a closed-loop run at CODE from an operating point with the oscillator at rest.
 
     A run is 80 ns first and is made again to 150 ns only when VTEST has not settled, to save CPU time.
-    The last run's table is kept in run.waves.
+    It starts VCTRL from the last locked code's VCTRL, or from mid-rail. Each code's table is kept in
+    run.records.
     """
     state = {"vstart": vdd / 2}
 
     def run(code):
         for tstop in (SETTLE_FIRST, SETTLE_LIMIT):
-            overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"])
-            _, run.waves = runner.run(f"settle_code{code}_{tstop * 1e9:.0f}ns", overrides)
-            time, value = run.waves["time"], run.waves[column]
+            overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"], powerup=0)
+            _, waves = runner.run(f"settle_code{code}_{tstop * 1e9:.0f}ns", overrides)
+            run.records[code] = waves
             try:
-                _, final = trim.settled(time, value, limit=SETTLE_LIMIT, blank=trim.POWER_UP)
+                trim.settled(waves["time"], waves["v(vtest)"], limit=SETTLE_LIMIT, blank=trim.START_BLANK)
             except trim.NotSettled as error:
                 runner.log(f"code {code}: {error}")
                 continue
-            state["vstart"] = final
             break
-        return time, value
+        drift, _ = trim.judge(waves, f_inj)
+        if drift < trim.LOCKED_DEG:
+            state["vstart"] = end_average(waves, f"v({PROBE})", f_inj)
+        return waves
 
-    run.waves = None
+    run.records = {}
     return run
 
 
+def end_average(waves, column, f_inj, cycles=figures.DRIFT_CYCLES):
+    """Average of a column over the last whole tone cycles of a run."""
+    time = waves["time"]
+    t_end = int(time[-1] * f_inj * (1 + 1e-9)) / f_inj
+    inside = (time >= t_end - cycles / f_inj) & (time <= t_end)
+    if inside.sum() < 2:
+        raise measure.MeasureError(f"fewer than two samples in the last {cycles} tone cycles")
+    value = waves[column][inside]
+    return float(numpy.trapezoid(value, time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def final_run(runner, code, vstart, f_inj):
-    overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart)
+    """100 tone cycles from the operating point with VCTRL at the trimmed value and the output phase free."""
+    overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart, powerup=0)
     return runner.run(f"final_code{code}", overrides)
 
 
@@ -278,13 +302,15 @@ def checked(found):
 def lock(setup, log):
     f_inj = setup.f_inj
     start = bands.start_code(setup.fout_ghz, bands.read_bands())
-    runner = Runner(setup, log)
+    runner = Runner(setup, log, probes=[PROBE])
     log(f"lock: {setup.corner}, VDD {setup.vdd:g} V, tone {f_inj / 1e9:.4f} GHz, start code {start}")
 
-    result = trim.trim(f_inj, settle_runner(runner, setup.vdd, f_inj), setup.vdd, start=start, log=log)
-    log(f"trim: code {result.code}, VTEST {result.vtest:.4f} V")
+    settle = settle_runner(runner, setup.vdd, f_inj)
+    result = trim.trim(f_inj, settle, setup.vdd, start=start, log=log)
+    vctrl = end_average(settle.records[result.code], f"v({PROBE})", f_inj)
+    log(f"trim: code {result.code}, VTEST {result.vtest:.4f} V, VCTRL {vctrl:.4f} V")
 
-    path, waves = final_run(runner, result.code, result.vtest, f_inj)
+    path, waves = final_run(runner, result.code, vctrl, f_inj)
     log(f"lock: {runner.count} runs, {runner.cpu / 60:.1f} CPU-minutes in ngspice")
     found = figures.lock_figures(path, f_inj, setup.vdd)
     first = result.steps[0]
@@ -300,8 +326,9 @@ def lock(setup, log):
         "power_mw": found["power_mw"],
         "code": result.code,
         "trim_steps": len(result.steps),
-        "settle_untrimmed_ns": first.settle_time * 1e9,
+        "trim_unlocked_steps": sum(not step.locked for step in result.steps),
         "settle_trimmed_ns": chosen.settle_time * 1e9,
+        "cpu_minutes": runner.cpu / 60,
     }
     return checked(printed), waves
 

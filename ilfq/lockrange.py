@@ -78,13 +78,13 @@ def free_running_point(runner, setup, code, log):
 
     Settling is judged on VTEST, as the tester sees it, because VCTRL itself carries the detector's
     ripple across the zero resistor. We hold the average of VCTRL over the last 20 tone cycles, not the
-    value at the first quiet window that trim.settled reports, because the start-up bump can pass for
-    settling while the loop still moves.
+    value at the first quiet window that trim.settled reports, because the loop can still creep after it.
     """
     run = lock.settle_runner(runner, setup.vdd, setup.f_inj)
-    time, vtest = run(code)
+    waves = run(code)
+    time, vtest = waves["time"], waves["v(vtest)"]
     try:
-        settle_time, _ = trim.settled(time, vtest)
+        settle_time, _ = trim.settled(time, vtest, blank=trim.START_BLANK)
     except trim.NotSettled as error:
         raise lock.BenchError(f"VTEST at code {code}: {error}") from None
     t_start, t_end = last_cycles(time, setup.f_inj)
@@ -94,8 +94,8 @@ def free_running_point(runner, setup, code, log):
         raise lock.BenchError(f"VTEST at code {code} still moves by {spread * 1e3:.1f} mV over the last "
                               f"{figures.DRIFT_CYCLES} tone cycles of the settle run")
 
-    hold = average(time, run.waves[f"v({PROBE})"], t_start, t_end)
-    drift = drift_deg(run.waves, setup.f_inj)
+    hold = average(time, waves[f"v({PROBE})"], t_start, t_end)
+    drift = drift_deg(waves, setup.f_inj)
     log(f"code {code}: VTEST quiet after {settle_time * 1e9:.1f} ns, VCTRL {hold:.4f} V at the end, "
         f"drift {drift:.2f} deg")
     if not drift < LOCKED_DEG:
@@ -107,7 +107,7 @@ def free_running_point(runner, setup, code, log):
 def held_runner(runner, code, hold, log):
     """locked(f_inj): a run with VCTRL held, short because only the last 20 cycles are judged."""
     def locked(f_inj):
-        overrides = dict(finj=f_inj, code=code, tstop=CYCLES / f_inj, vstart=hold)
+        overrides = dict(finj=f_inj, code=code, tstop=CYCLES / f_inj, vstart=hold, powerup=0)
         _, waves = runner.run(f"held_{f_inj / 1e6:.3f}mhz", overrides, [f"vhold {PROBE} 0 dc {lock.number(hold)}"])
         drift = drift_deg(waves, f_inj)
         verdict = drift < LOCKED_DEG

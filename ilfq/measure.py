@@ -110,6 +110,76 @@ def swing_mv(time, vdiff, f_out, t_start, t_end):
     return 1e3 * float(min(swings))
 
 
+def frequency_hz(time, signal, t_start, t_end):
+    """Mean frequency from the rising zero crossings between t_start and t_end (linear interpolation)."""
+    time, signal = _check_signal(time, signal)
+    t_start, t_end = _check_window(time, t_start, t_end)
+    inside = (time >= t_start) & (time <= t_end)
+    t, v = time[inside], signal[inside]
+    rising = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    if len(rising) < 2:
+        raise MeasureError(f"fewer than two rising zero crossings from {t_start:g} to {t_end:g} s")
+    crossings = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
+
+
+def lock_time(time, vdiff, f_inj, cycles=20, limit_deg=5.0):
+    """End of the first window of CYCLES tone cycles from which every later window drifts less than LIMIT_DEG.
+
+    The output phase is taken once per tone cycle from the start of the record. Returns None when the
+    last window drifts LIMIT_DEG or more, so the record never locked.
+    """
+    time, vdiff = _check_signal(time, vdiff)
+    _check_positive(f_inj=f_inj)
+    held = int(np.floor((time[-1] - time[0]) * f_inj * (1 + 1e-9)))
+    if held < cycles:
+        raise MeasureError(f"the record holds {held} tone cycles, fewer than the {cycles} of a lock window")
+    t_end = time[0] + held / f_inj
+    phases = cycle_phases_deg(time, vdiff, f_inj, t_end, held)
+    windows = np.lib.stride_tricks.sliding_window_view(phases, cycles)
+    drifts = np.ptp(windows, axis=1)
+    if not drifts[-1] < limit_deg:
+        return None
+    unlocked = np.flatnonzero(drifts >= limit_deg)
+    first = unlocked[-1] + 1 if len(unlocked) else 0
+    return float(time[0] + (first + cycles) / f_inj)
+
+
+def tuning_curve(time, vdiff, vctrl, t_start, t_end):
+    """Frequency of each output period from t_start to t_end against VCTRL at its middle, sorted by VCTRL."""
+    time, vdiff = _check_signal(time, vdiff)
+    _, vctrl = _check_signal(time, vctrl, what="VCTRL")
+    t_start, t_end = _check_window(time, t_start, t_end)
+    inside = np.flatnonzero((time >= t_start) & (time <= t_end))
+    t, v = time[inside], vdiff[inside]
+    rising = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    if len(rising) < 3:
+        raise MeasureError(f"fewer than three rising zero crossings from {t_start:g} to {t_end:g} s")
+    crossings = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    middles = (crossings[1:] + crossings[:-1]) / 2
+    control = np.interp(middles, time, vctrl)
+    frequency = 1 / np.diff(crossings)
+    order = np.argsort(control, kind="stable")
+    return control[order], frequency[order]
+
+
+def control_for(frequency, control, tuning):
+    """VCTRL at which a monotonic tuning curve reaches FREQUENCY (linear between its points)."""
+    control, tuning = np.asarray(control, dtype=float), np.asarray(tuning, dtype=float)
+    if control.ndim != 1 or control.shape != tuning.shape or control.size < 2:
+        raise MeasureError("the tuning curve needs two or more matching points")
+    if not (np.all(np.isfinite(control)) and np.all(np.isfinite(tuning))):
+        raise MeasureError("the tuning curve holds NaN or infinity")
+    slope = np.sign(tuning[-1] - tuning[0])
+    if slope == 0:
+        raise MeasureError("the tuning curve is flat")
+    if not tuning.min() <= frequency <= tuning.max():
+        raise MeasureError(f"{frequency / 1e9:.4f} GHz is outside the tuning curve's "
+                           f"{tuning.min() / 1e9:.4f}..{tuning.max() / 1e9:.4f} GHz")
+    order = np.argsort(slope * tuning, kind="stable")
+    return float(np.interp(slope * frequency, slope * tuning[order], control[order]))
+
+
 def vce_max(time, devices, t_start=0.0):
     """Largest collector-to-emitter voltage over all devices from t_start on: (value, device name)."""
     time = _check_time(time)

@@ -18,6 +18,16 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=85, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings that the specification's ranges allow, run once outside sign-off: temperature against the
+# MOS corner, and the passives and HBTs against it
+CROSSED = {
+    "slow_hot": dict(process="ss", vdd=1.14, temp=85, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_cold": dict(process="ff", vdd=1.14, temp=-20, res="bcs", cap="bcs", hbt="bcs"),
+    "slow_bcs": dict(process="ss", vdd=1.14, temp=-20, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_wcs": dict(process="ff", vdd=1.26, temp=85, res="wcs", cap="wcs", hbt="wcs"),
+}
+CORNERS |= CROSSED
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter", re.M)
 

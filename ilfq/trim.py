@@ -6,6 +6,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from ilfq import measure
+
 F_INJ_HZ = (2.5e9, 3.0e9)
 
 
@@ -15,12 +17,6 @@ class TrimError(RuntimeError):
 
 class NotSettled(RuntimeError):
     pass
-
-
-class Step(NamedTuple):
-    code: int
-    vtest: float
-    settle_time: float
 
 
 @dataclass
@@ -74,27 +70,69 @@ def settled(time, vtest, window=5e-9, tolerance=2e-3, limit=150e-9, blank=0.0):
     raise NotSettled(f"VTEST has not settled by {limit * 1e9:.1f} ns ({moved})")
 
 
-# The settle runs start at power-up. The bias comes up within about 20 ns, and VTEST shows a flat-topped
-# bump meanwhile that the settling test would take for a settled loop, so the tester reads only after this.
-POWER_UP = 30e-9
+# Each settle run starts from an operating point with the bias settled and the oscillator at rest. The
+# oscillator starts and the injection takes hold within about 10 ns, and VTEST jumps meanwhile, so the
+# tester reads only after this.
+START_BLANK = 15e-9
+
+LOCKED_DEG = 5.0
+DRIFT_CYCLES = 20
 
 
-def measure(code, run):
+class Step(NamedTuple):
+    code: int
+    vtest: float
+    settle_time: float
+    locked: bool
+    f_out: float
+    drift_deg: float
+
+
+def judge(waves, f_inj):
+    """Drift of the output phase over the last 20 whole tone cycles, and the output frequency over them."""
+    time, vdiff = waves["time"], waves["vdiff"]
+    cycles = int(time[-1] * f_inj * (1 + 1e-9))
+    t_end = cycles / f_inj
+    phases = measure.cycle_phases_deg(time, vdiff, f_inj, t_end, DRIFT_CYCLES)
+    f_out = measure.frequency_hz(time, vdiff, t_end - DRIFT_CYCLES / f_inj, t_end)
+    return measure.drift_deg(phases), f_out
+
+
+def measure_code(code, run, f_inj):
+    """Lock from the output first, as a counter on the LO would tell; VTEST is read only when locked."""
     try:
-        time, vtest = run(code)
+        waves = run(code)
     except Exception as error:
         raise TrimError(f"trim: the run at code {code} failed: {error}") from error
     try:
-        settle_time, value = settled(time, vtest, blank=POWER_UP)
+        drift, f_out = judge(waves, f_inj)
+        time, vtest = waves["time"], waves["v(vtest)"]
+        if not drift < LOCKED_DEG:
+            return Step(code, float(vtest[-1]), float("nan"), False, f_out, drift)
+        settle_time, value = settled(time, vtest, blank=START_BLANK)
     except NotSettled as error:
-        raise TrimError(f"trim: at code {code}, {error}") from error
-    except ValueError as error:
+        raise TrimError(f"trim: at code {code}, locked, but {error}") from error
+    except (ValueError, measure.MeasureError) as error:
         raise TrimError(f"trim: the run at code {code} gave a bad record: {error}") from error
-    return Step(code, value, settle_time)
+    return Step(code, value, settle_time, True, f_out, drift)
+
+
+def describe(step, f_target):
+    if step.locked:
+        return (f"trim: code {step.code:2d}  locked (drift {step.drift_deg:.2f} deg)  VTEST {step.vtest:.4f} V  "
+                f"settled at {step.settle_time * 1e9:.1f} ns")
+    return (f"trim: code {step.code:2d}  not locked (drift {step.drift_deg:.0f} deg)  output "
+            f"{step.f_out / 1e9:.4f} GHz, {100 * (step.f_out / f_target - 1):+.2f} % from 4 x f_inj")
 
 
 def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
-    """Step the band code from START until the settled VTEST crosses VDD/2, and keep the nearer of the last two."""
+    """Step the band code from START until the settled VTEST of a locked code crosses VDD/2.
+
+    A locked code steps towards mid-rail and the nearer of the last two locked codes is kept. An unlocked
+    code steps towards the frequency that its output shows: a higher code adds tank capacitance, so an
+    output above 4 x f_inj asks for a higher code. A locked code whose neighbour on the way to mid-rail
+    does not lock is kept.
+    """
     low, high = F_INJ_HZ
     if not low <= f_inj_hz <= high:
         raise TrimError(f"trim: injection tone {f_inj_hz / 1e9:.2f} GHz is outside "
@@ -106,21 +144,39 @@ def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
         raise TrimError(f"trim: start code {start} is outside codes {codes[0]}..{codes[-1]}")
 
     middle = vdd / 2
+    f_target = 4 * f_inj_hz
     steps = []
     index = codes.index(start)
     while True:
-        step = measure(codes[index], run)
+        step = measure_code(codes[index], run, f_inj_hz)
         steps.append(step)
-        log(f"trim: code {step.code:2d}  VTEST {step.vtest:.4f} V  settled at {step.settle_time * 1e9:.1f} ns")
+        log(describe(step, f_target))
+        previous = steps[-2] if len(steps) > 1 else None
 
-        above = step.vtest > middle
-        if len(steps) > 1 and above != (steps[-2].vtest > middle):
-            nearer = min(steps[-2:], key=lambda each: abs(each.vtest - middle))
-            return TrimResult(nearer.code, nearer.vtest, steps)
+        if step.locked:
+            above = step.vtest > middle
+            if previous is not None and previous.locked and above != (previous.vtest > middle):
+                nearer = min(steps[-2:], key=lambda each: abs(each.vtest - middle))
+                return TrimResult(nearer.code, nearer.vtest, steps)
+            # VTEST rises with the code
+            direction = -1 if above else 1
+        else:
+            if previous is not None and previous.locked:
+                return TrimResult(previous.code, previous.vtest, steps)
+            direction = 1 if step.f_out > f_target else -1
 
-        # VTEST rises with the code
-        index += -1 if above else 1
+        index += direction
         if not 0 <= index < len(codes):
-            side, end = ("above", "lowest") if above else ("below", "highest")
-            raise TrimError(f"trim: VTEST {step.vtest:.2f} V is still {side} mid-rail {middle:.2f} V "
-                            f"at code {step.code}, the {end} code")
+            end = "lowest" if direction < 0 else "highest"
+            if step.locked:
+                side = "above" if step.vtest > middle else "below"
+                raise TrimError(f"trim: VTEST {step.vtest:.2f} V is still {side} mid-rail {middle:.2f} V "
+                                f"at code {step.code}, the {end} code")
+            raise TrimError(f"trim: code {step.code}, the {end} code, does not lock "
+                            f"(output {step.f_out / 1e9:.4f} GHz against {f_target / 1e9:.4f} GHz)")
+        earlier = next((each for each in steps if each.code == codes[index]), None)
+        if earlier is not None:
+            if step.locked and not earlier.locked:
+                return TrimResult(step.code, step.vtest, steps)
+            raise TrimError(f"trim: code {earlier.code} again after code {step.code}: "
+                            f"no code between them locks")

@@ -190,40 +190,55 @@ def test_standalone_setup_uses_kit_header_and_the_six_cells(tmp_path):
 # --- settle runs for the trim --------------------------------------------------------------------
 
 class FakeRunner:
-    """Closed-loop runs whose VTEST moves from the run's start to the code's value with time constant TAU."""
+    """Closed-loop runs whose VTEST moves from the run's start to the code's value with time constant TAU.
 
-    def __init__(self, finals, tau):
-        self.finals, self.tau, self.calls = finals, tau, []
+    VCTRL sits 2 % above VTEST, as behind the test pin's divider. A code in OFFSETS runs its output off
+    4 x f_inj by that many hertz, so it does not lock.
+    """
+
+    def __init__(self, finals, tau, offsets=None):
+        self.finals, self.tau, self.offsets, self.calls = finals, tau, offsets or {}, []
 
     def log(self, line):
         pass
 
     def run(self, label, overrides, extra=()):
         self.calls.append(dict(overrides))
-        time = np.linspace(0, overrides["tstop"], 2001)
+        time = np.linspace(0, overrides["tstop"], int(overrides["tstop"] / 2e-12) + 1)
         final = self.finals[overrides["code"]]
-        vtest = final + (overrides["vstart"] - final) * np.exp(-time / self.tau)
-        return None, {"time": time, "v(vtest)": vtest}
+        vtest = final + (overrides["vstart"] / 1.02 - final) * np.exp(-time / self.tau)
+        f_out = 4 * overrides["finj"] + self.offsets.get(overrides["code"], 0.0)
+        vdiff = 0.4 * np.cos(2 * np.pi * f_out * time)
+        return None, {"time": time, "v(vtest)": vtest, "v(xdut.vctrl)": 1.02 * vtest, "vdiff": vdiff}
 
 
-def test_settle_runs_short_and_chains_the_start():
+def test_settle_runs_short_from_rest_and_chain_the_locked_vctrl():
     runner = FakeRunner({7: 0.40, 8: 0.70}, tau=8e-9)
     run = lock.settle_runner(runner, 1.2, 2.75e9)
-    _, value = trim.settled(*run(7))
+    waves = run(7)
     run(8)
     assert [call["tstop"] for call in runner.calls] == [80e-9, 80e-9]
+    assert [call["powerup"] for call in runner.calls] == [0, 0]
     assert runner.calls[0]["vstart"] == 0.6
-    assert runner.calls[1]["vstart"] == value
-    assert value == pytest.approx(0.40, abs=5e-3)
+    assert runner.calls[1]["vstart"] == pytest.approx(1.02 * 0.40, abs=2e-3)
+    assert run.records[7] is waves
     assert all(call["finj"] == 2.75e9 for call in runner.calls)
+
+
+def test_an_unlocked_run_does_not_chain_its_vctrl():
+    runner = FakeRunner({7: 0.10, 8: 0.70}, tau=8e-9, offsets={7: 100e6})
+    run = lock.settle_runner(runner, 1.2, 2.75e9)
+    run(7)
+    run(8)
+    assert [call["vstart"] for call in runner.calls] == [0.6, 0.6]
 
 
 def test_a_slow_settle_is_run_again_to_150_ns():
     runner = FakeRunner({7: 0.40}, tau=30e-9)
-    time, _ = lock.settle_runner(runner, 1.2, 2.75e9)(7)
+    waves = lock.settle_runner(runner, 1.2, 2.75e9)(7)
     assert [call["tstop"] for call in runner.calls] == [80e-9, 150e-9]
     assert [call["vstart"] for call in runner.calls] == [0.6, 0.6]
-    assert time[-1] == pytest.approx(150e-9)
+    assert waves["time"][-1] == pytest.approx(150e-9)
 
 
 def test_trim_with_settle_runs_finds_the_crossing():
@@ -231,8 +246,17 @@ def test_trim_with_settle_runs_finds_the_crossing():
     result = trim.trim(2.75e9, lock.settle_runner(runner, 1.2, 2.75e9), 1.2, start=3, log=lambda line: None)
     assert result.code == 6
     assert [call["code"] for call in runner.calls] == [3, 4, 5, 6]
-    assert runner.calls[-1]["vstart"] == result.steps[-2].vtest
+    assert runner.calls[-1]["vstart"] == pytest.approx(1.02 * 0.57, abs=1e-3)
     assert result.steps[-2].vtest == pytest.approx(0.57, abs=5e-3)
+
+
+def test_end_average_over_the_last_twenty_cycles():
+    time = np.linspace(0, 40e-9, 40001)
+    ramp = {"time": time, "v": 1e7 * time}
+    t_end = 110 / 2.75e9
+    assert lock.end_average(ramp, "v", 2.75e9) == pytest.approx(1e7 * (t_end - 10 / 2.75e9), rel=1e-4)
+    with pytest.raises(lock.measure.MeasureError):
+        lock.end_average({"time": time[:2], "v": time[:2]}, "v", 2.75e9)
 
 
 def test_a_figure_without_value_fails():

@@ -105,7 +105,7 @@ def test_held_runs_hold_vctrl_and_judge_the_drift(offset, verdict):
     assert locked(2.7e9) is verdict
     overrides, extra = runner.calls[0]
     assert extra == ["vhold xdut.vctrl 0 dc 0.6125"]
-    assert overrides == dict(finj=2.7e9, code=7, tstop=pytest.approx(60 / 2.7e9), vstart=0.6125)
+    assert overrides == dict(finj=2.7e9, code=7, tstop=pytest.approx(60 / 2.7e9), vstart=0.6125, powerup=0)
 
 
 # --- failures ------------------------------------------------------------------------------------
@@ -149,7 +149,7 @@ def test_missing_header_exits_non_zero(tmp_path, capsys):
 
 
 class Settle:
-    """A settle run whose VTEST has a start-up bump at 5 ns, then moves to FINAL with a 12 ns time constant.
+    """A settle run whose VTEST jumps at 5 ns as the oscillator starts, then moves to FINAL with a 12 ns time constant.
 
     With CREEP (V/s) it then moves on from 40 ns, after trim.settled has found a quiet window. VCTRL is
     2% above VTEST, as behind the test pin's divider, with 20 mV of ripple at the tone frequency.
@@ -164,7 +164,8 @@ class Settle:
         bump = 0.012 * np.exp(-((time - 5e-9) / 1.5e-9) ** 2)
         vtest = self.final + (0.6 - self.final) * np.exp(-time / 12e-9) + bump - self.creep * np.maximum(time - 40e-9, 0)
         self.waves["v(xdut.vctrl)"] = 1.02 * vtest + 0.01 * np.sin(2 * np.pi * CENTRE * time)
-        return time, vtest
+        self.waves["v(vtest)"] = vtest
+        return self.waves
 
 
 def setup(tmp_path):

@@ -301,3 +301,110 @@ def test_no_devices_raises():
 def test_bad_phases_raise(phases):
     with pytest.raises(MeasureError):
         measure.drift_deg(phases)
+
+
+# --- output frequency ----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [9.6e9, 10.4e9, 12.5e9])
+def test_frequency_of_a_sine(frequency):
+    v = 0.3 * np.sin(2 * np.pi * frequency * T + 0.4)
+    assert measure.frequency_hz(T, v, 2e-9, T_END) == pytest.approx(frequency, rel=2e-4)
+
+
+def test_frequency_reads_only_its_window():
+    # 10 GHz for the first 5 ns, then 11 GHz with a continuous phase
+    phase = np.where(T < 5e-9, 2 * np.pi * 10e9 * T, 2 * np.pi * (10e9 * 5e-9 + 11e9 * (T - 5e-9)))
+    v = np.sin(phase)
+    assert measure.frequency_hz(T, v, 0.0, 4.9e-9) == pytest.approx(10e9, rel=1e-3)
+    assert measure.frequency_hz(T, v, 5.1e-9, T_END) == pytest.approx(11e9, rel=1e-3)
+
+
+def test_frequency_counts_rising_crossings_only():
+    # A square wave of 1 GHz: one rising and one falling crossing a period, read as 1 GHz, not 2
+    v = np.sign(np.sin(2 * np.pi * 1e9 * T + 0.1))
+    assert measure.frequency_hz(T, v, 0.0, T_END) == pytest.approx(1e9, rel=2e-3)
+
+
+def test_frequency_without_two_crossings_raises():
+    with pytest.raises(MeasureError, match="fewer than two rising zero crossings"):
+        measure.frequency_hz(T, np.full(T.size, 0.2), 0.0, T_END)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.frequency_hz(T, np.full(T.size, np.nan), 0.0, T_END)
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.frequency_hz(T, np.sin(W_OUT * T), 0.0, 2 * T_END)
+
+
+# --- lock time and tuning curve ------------------------------------------------------------------------
+
+T_LONG = nonuniform_time(t_end=40e-9, step=2e-12, seed=3)
+
+
+def settling_phase(t_lock, offset_hz):
+    """Output phase that slips at OFFSET_HZ until T_LOCK and then holds: a pull-in ending at T_LOCK."""
+    slipping = 2 * np.pi * offset_hz * np.minimum(T_LONG, t_lock)
+    return 0.4 * np.cos(W_OUT * T_LONG + slipping)
+
+
+@pytest.mark.parametrize("t_lock", [12e-9, 25e-9])
+def test_lock_time_of_a_pull_in(t_lock):
+    # 100 MHz of slip moves the phase 14.4 degrees a tone cycle, so the first quiet window of 20 cycles
+    # starts at the first whole cycle after T_LOCK
+    found = measure.lock_time(T_LONG, settling_phase(t_lock, 100e6), F_INJ)
+    first_quiet = np.ceil(t_lock * F_INJ) / F_INJ
+    assert found == pytest.approx(first_quiet + 20 / F_INJ, abs=1.01 / F_INJ)
+
+
+def test_lock_time_of_a_locked_record_is_its_first_window():
+    assert measure.lock_time(T_LONG, 0.4 * np.cos(W_OUT * T_LONG + 1), F_INJ) == pytest.approx(20 / F_INJ)
+
+
+def test_lock_time_of_a_record_that_never_locks_is_none():
+    assert measure.lock_time(T_LONG, settling_phase(1.0, 10e6), F_INJ) is None
+
+
+def test_lock_time_counts_a_relock_from_its_last_slip():
+    # locked, then a slip between 15 and 18 ns, then locked again
+    slip = 2 * np.pi * 100e6 * np.clip(T_LONG - 15e-9, 0, 3e-9)
+    found = measure.lock_time(T_LONG, 0.4 * np.cos(W_OUT * T_LONG + slip), F_INJ)
+    assert found == pytest.approx(np.ceil(18e-9 * F_INJ) / F_INJ + 20 / F_INJ, abs=1.01 / F_INJ)
+
+
+def test_lock_time_needs_a_window_of_cycles():
+    short = nonuniform_time(t_end=5e-9)
+    with pytest.raises(MeasureError, match="fewer than the 20"):
+        measure.lock_time(short, np.cos(W_OUT * short), F_INJ)
+
+
+def sweep(gain_hz_per_v, sign=1):
+    """A VCO whose frequency follows a VCTRL ramp from 0.2 to 1.0 V over the record."""
+    vctrl = 0.2 + 0.8 * T_LONG / T_LONG[-1]
+    frequency = 10e9 + sign * gain_hz_per_v * (vctrl - 0.6)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(frequency[1:] * np.diff(T_LONG))])
+    return vctrl, np.sin(phase)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tuning_curve_follows_the_ramp_in_either_sense(sign):
+    vctrl, vdiff = sweep(1.2e9, sign)
+    control, tuning = measure.tuning_curve(T_LONG, vdiff, vctrl, 1e-9, T_LONG[-1])
+    assert np.all(np.diff(control) >= 0)
+    assert tuning == pytest.approx(10e9 + sign * 1.2e9 * (control - 0.6), rel=2e-3)
+    # 4 % above 10 GHz sits 0.333 V from 0.6 V on the side the gain's sign gives
+    assert measure.control_for(10.4e9, control, tuning) == pytest.approx(0.6 + sign * 0.4 / 1.2, abs=5e-3)
+    assert measure.control_for(9.6e9, control, tuning) == pytest.approx(0.6 - sign * 0.4 / 1.2, abs=5e-3)
+
+
+def test_control_outside_the_curve_fails():
+    vctrl, vdiff = sweep(0.5e9)
+    control, tuning = measure.tuning_curve(T_LONG, vdiff, vctrl, 1e-9, T_LONG[-1])
+    with pytest.raises(MeasureError, match="outside the tuning curve"):
+        measure.control_for(10.4e9, control, tuning)
+    with pytest.raises(MeasureError, match="flat"):
+        measure.control_for(10e9, [0.2, 0.8], [10e9, 10e9])
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.control_for(10e9, [0.2, np.nan], [9e9, 11e9])
+
+
+def test_tuning_curve_without_crossings_fails():
+    with pytest.raises(MeasureError, match="fewer than three"):
+        measure.tuning_curve(T_LONG, np.full(T_LONG.size, 0.1), T_LONG, 0.0, T_LONG[-1])

@@ -5,23 +5,34 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ilfq.trim import NotSettled, TrimError, settled, trim  # noqa: E402
+from ilfq.trim import NotSettled, TrimError, judge, settled, trim  # noqa: E402
 
 VDD = 1.2
 TAU = 10e-9
-TIME = np.linspace(0, 150e-9, 3001)
+F_INJ = 2.75e9
+TIME = np.linspace(0, 150e-9, 75001)
+LOCKED = 4 * F_INJ
 
 
-def fake(table, shape=None, fail_at=None):
-    """A closed-loop run: VTEST starts at mid-rail and approaches the table's value with one time constant."""
+def fake(table, shape=None, fail_at=None, outputs=None):
+    """A closed-loop run: VTEST starts at mid-rail and approaches the table's value with one time constant.
+
+    OUTPUTS maps a code to its output frequency; a code not in it is locked, its output on 4 x f_inj
+    with a fixed phase.
+    """
+    outputs = outputs or {}
+
     def run(code):
         run.calls.append(code)
         if code == fail_at:
             raise RuntimeError("ngspice exited with 1")
         if shape:
-            return TIME, shape(TIME)
-        final = table[code]
-        return TIME, final + (VDD / 2 - final) * np.exp(-TIME / TAU)
+            vtest = shape(TIME)
+        else:
+            final = table[code]
+            vtest = final + (VDD / 2 - final) * np.exp(-TIME / TAU)
+        vdiff = 0.4 * np.cos(2 * np.pi * outputs.get(code, LOCKED) * TIME + 0.3)
+        return {"time": TIME, "v(vtest)": vtest, "vdiff": vdiff}
     run.calls = []
     return run
 
@@ -46,16 +57,16 @@ def test_trim_keeps_the_nearer_code(start, v7, v8, code, visited):
     table = line(v7, v8)
     run = fake(table)
     lines = []
-    result = trim(2.75e9, run, VDD, start, log=lines.append)
+    result = trim(F_INJ, run, VDD, start, log=lines.append)
     assert result.code == code
     assert result.vtest == pytest.approx(table[code], abs=5e-3)
     assert [step.code for step in result.steps] == visited == run.calls
     assert len(lines) == len(visited)
-    assert f"code {start:2d}  VTEST {result.steps[0].vtest:.4f} V  settled at" in lines[0]
+    assert f"code {start:2d}  locked (drift 0.00 deg)  VTEST {result.steps[0].vtest:.4f} V  settled at" in lines[0]
 
 
 def test_trim_logs_to_stderr(capsys):
-    trim(2.75e9, fake(line(0.58, 0.63)), VDD, 8)
+    trim(F_INJ, fake(line(0.58, 0.63)), VDD, 8)
     assert capsys.readouterr().err.count("trim: code") == 2
 
 
@@ -64,14 +75,14 @@ def test_trim_logs_to_stderr(capsys):
 def test_lowest_code_still_above():
     run = fake({code: 0.7 + 0.02 * code for code in range(16)})
     with pytest.raises(TrimError, match=r"VTEST 0\.70 V is still above mid-rail 0\.60 V at code 0, the lowest code"):
-        trim(2.75e9, run, VDD, 3, log=quiet)
+        trim(F_INJ, run, VDD, 3, log=quiet)
     assert run.calls == [3, 2, 1, 0]
 
 
 def test_highest_code_still_below():
     run = fake({code: 0.1 + 0.02 * code for code in range(16)})
     with pytest.raises(TrimError, match=r"VTEST 0\.40 V is still below mid-rail 0\.60 V at code 15, the highest code"):
-        trim(2.75e9, run, VDD, 12, log=quiet)
+        trim(F_INJ, run, VDD, 12, log=quiet)
     assert run.calls == [12, 13, 14, 15]
 
 
@@ -80,21 +91,21 @@ def test_highest_code_still_below():
     lambda time: 0.3 + 2e6 * time,
 ], ids=["ringing", "ramp"])
 def test_vtest_never_settles(shape):
-    with pytest.raises(TrimError, match=r"at code 9, VTEST has not settled by 150\.0 ns"):
-        trim(2.75e9, fake(None, shape=shape), VDD, 9, log=quiet)
+    with pytest.raises(TrimError, match=r"at code 9, locked, but VTEST has not settled by 150\.0 ns"):
+        trim(F_INJ, fake(None, shape=shape), VDD, 9, log=quiet)
 
 
 def test_run_raises():
     run = fake(line(0.58, 0.63), fail_at=10)
     with pytest.raises(TrimError, match="the run at code 10 failed: ngspice exited with 1"):
-        trim(2.75e9, run, VDD, 12, log=quiet)
+        trim(F_INJ, run, VDD, 12, log=quiet)
     assert run.calls == [12, 11, 10]
 
 
 def test_run_returns_a_bad_record():
     run = fake(None, shape=lambda time: np.full(len(time), np.nan))
     with pytest.raises(TrimError, match="code 9 gave a bad record: .*NaN"):
-        trim(2.75e9, run, VDD, 9, log=quiet)
+        trim(F_INJ, run, VDD, 9, log=quiet)
 
 
 @pytest.mark.parametrize("tone", [2.4e9, 3.1e9])
@@ -107,7 +118,8 @@ def test_tone_out_of_range(tone):
 
 @pytest.mark.parametrize("tone", [2.5e9, 3.0e9])
 def test_tone_at_the_edges(tone):
-    assert trim(tone, fake(line(0.58, 0.63)), VDD, 7, log=quiet).code == 7
+    outputs = {code: 4 * tone for code in range(16)}
+    assert trim(tone, fake(line(0.58, 0.63), outputs=outputs), VDD, 7, log=quiet).code == 7
 
 
 # Settling detector
@@ -167,3 +179,80 @@ def test_garbled_record():
         settled(TIME, TIME[:-1])
     with pytest.raises(ValueError, match="backwards"):
         settled(TIME[::-1], TIME)
+
+
+# Lock judged from the output
+
+def test_unlocked_code_near_mid_rail_is_not_trusted():
+    # Code 5 does not lock, its output 2.2 % high, and its VTEST sits at mid-rail like the OTA's balance
+    # point; the trim must step up to the codes that lock and cross there
+    table = {5: 0.601, 6: 0.45, 7: 0.65, 8: 0.80}
+    run = fake(table, outputs={5: LOCKED * 1.022})
+    result = trim(F_INJ, run, VDD, 5, log=quiet)
+    assert run.calls == [5, 6, 7]
+    assert result.code == 7
+    assert not result.steps[0].locked and result.steps[1].locked
+    assert result.steps[0].f_out == pytest.approx(LOCKED * 1.022, rel=1e-3)
+
+
+def test_unlocked_output_below_steps_down():
+    table = {9: 0.599, 8: 0.70, 7: 0.52}
+    run = fake(table, outputs={9: LOCKED * 0.978})
+    result = trim(F_INJ, run, VDD, 9, log=quiet)
+    assert run.calls == [9, 8, 7]
+    assert result.code == 7
+
+
+def test_locked_code_is_kept_when_its_neighbour_does_not_lock():
+    table = {6: 0.70, 5: 0.60}
+    run = fake(table, outputs={5: LOCKED * 1.03})
+    result = trim(F_INJ, run, VDD, 6, log=quiet)
+    assert run.calls == [6, 5]
+    assert result.code == 6
+    assert result.vtest == pytest.approx(0.70, abs=5e-3)
+
+
+def test_locked_code_after_an_unlocked_one_is_kept_without_going_back():
+    # Code 4 is too high in frequency, code 5 locks above mid-rail: code 4 is not run again
+    table = {4: 0.6, 5: 0.75}
+    run = fake(table, outputs={4: LOCKED * 1.02})
+    result = trim(F_INJ, run, VDD, 4, log=quiet)
+    assert run.calls == [4, 5]
+    assert result.code == 5
+
+
+def test_no_code_locks_between_two_unlocked_ones():
+    table = {4: 0.6, 5: 0.6}
+    run = fake(table, outputs={4: LOCKED * 1.02, 5: LOCKED * 0.98})
+    with pytest.raises(TrimError, match="code 4 again after code 5: no code between them locks"):
+        trim(F_INJ, run, VDD, 4, log=quiet)
+
+
+def test_end_code_that_does_not_lock():
+    run = fake({15: 0.6}, outputs={15: LOCKED * 1.05})
+    with pytest.raises(TrimError, match=r"code 15, the highest code, does not lock \(output 11\.5500 GHz"):
+        trim(F_INJ, run, VDD, 15, log=quiet)
+    run = fake({0: 0.6}, outputs={0: LOCKED * 0.95})
+    with pytest.raises(TrimError, match="code 0, the lowest code, does not lock"):
+        trim(F_INJ, run, VDD, 0, log=quiet)
+
+
+def test_judge_reads_drift_and_frequency():
+    time = np.linspace(0, 40e-9, 20001)
+    locked = {"time": time, "vdiff": np.cos(2 * np.pi * LOCKED * time)}
+    drift, f_out = judge(locked, F_INJ)
+    assert drift == pytest.approx(0, abs=0.05)
+    assert f_out == pytest.approx(LOCKED, rel=1e-4)
+    # 1 % off: the phase slips by 360 x 0.01 x 4 = 14.4 degrees each tone cycle
+    slipping = {"time": time, "vdiff": np.cos(2 * np.pi * LOCKED * 1.01 * time)}
+    drift, f_out = judge(slipping, F_INJ)
+    assert drift == pytest.approx(19 * 14.4, rel=0.02)
+    assert f_out == pytest.approx(LOCKED * 1.01, rel=1e-4)
+
+
+def test_a_run_without_output_fails():
+    def run(code):
+        return {"time": TIME, "v(vtest)": np.full(TIME.size, 0.6)}
+    from ilfq.measure import Table
+    with pytest.raises(TrimError, match="bad record: no vector 'vdiff'"):
+        trim(F_INJ, lambda code: Table(run(code)), VDD, 7, log=quiet)

@@ -1,0 +1,65 @@
+"""Recorded sweeps too long for sign-off: each runs its commands in parallel and writes records/NAME.txt."""
+
+import argparse
+import shlex
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ilfq import ngspice
+
+ROOT = ngspice.ROOT
+PYTHON = sys.executable
+WORK = ROOT / "build" / "records"
+
+
+def lock(corner, fout, seed=None):
+    name = f"lock_{corner}_{fout:g}ghz" + (f"_seed{seed}" if seed else "")
+    command = [PYTHON, "-m", "ilfq.lock", "--corner", corner, "--fout-ghz", str(fout), "--work", str(WORK / name)]
+    return name, command + (["--seed", str(seed)] if seed else [])
+
+
+def lockrange(corner, fout):
+    name = f"lockrange_{corner}_{fout:g}ghz"
+    return name, [PYTHON, "-m", "ilfq.lockrange", "--corner", corner, "--fout-ghz", str(fout),
+                  "--work", str(WORK / name)]
+
+
+SWEEPS = {
+    "trim_mismatch": lambda: [lock(corner, 10.0, seed) for corner in ("slow", "fast") for seed in range(1, 6)],
+    "lockrange_fast": lambda: [lockrange("fast", fout) for fout in (10.0, 11.0, 12.0)],
+    "lock_between": lambda: [lock("tt", fout) for fout in (10.5, 11.5)],
+}
+
+
+def run_job(job):
+    name, command = job
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [f"[{name}] " + " ".join(shlex.quote(word) for word in command[1:])]
+    lines += [f"  {line}" for line in done.stdout.splitlines()]
+    if done.returncode != 0:
+        tail = done.stderr.strip().splitlines()[-3:]
+        lines += [f"  FAILED (exit {done.returncode})"] + [f"  {line}" for line in tail]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ilfq.sweeps", description=__doc__)
+    parser.add_argument("sweep", choices=sorted(SWEEPS))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--record", help="write the results here, after the command line")
+    options = parser.parse_args(argv)
+    with ThreadPoolExecutor(options.jobs) as pool:
+        results = list(pool.map(run_job, SWEEPS[options.sweep]()))
+    text = "".join(line + "\n" for lines in results for line in lines)
+    if options.record:
+        command = "python3 -m ilfq.sweeps " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
+        Path(options.record).parent.mkdir(parents=True, exist_ok=True)
+        Path(options.record).write_text(f"{command}\n\n{text}")
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
