@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff tables pd-null vco-tune clean
+.PHONY: setup lock test unit signoff tables pd-null vco-tune budget pull-in sweeps clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
@@ -35,6 +35,19 @@ pd-null: setup
 
 vco-tune: setup
 	$(PYTHON) -m ilfq.blocks vco-tune --corner tt
+
+# Pull-in budget of the tracking loop from block runs at each corner, at 10 and 12 GHz
+budget: setup
+	$(PYTHON) -m ilfq.budget --record records/budget.txt
+
+# Recorded whole-circuit runs, too long for CI; each writes records/NAME.txt starting with its command
+pull-in: setup
+	$(PYTHON) -m ilfq.pullin --all --jobs 6 --record records/pull_in.txt
+
+sweeps: setup
+	$(PYTHON) -m ilfq.sweeps trim_mismatch --jobs 6 --record records/trim_mismatch.txt
+	$(PYTHON) -m ilfq.sweeps lockrange_fast --jobs 3 --record records/lockrange_fast.txt
+	$(PYTHON) -m ilfq.sweeps lock_between --jobs 2 --record records/lock_between.txt
 
 clean:
 	rm -rf build

@@ -52,11 +52,13 @@ def edge(locked, inside, outside, steps=STEPS):
 
 
 def lock_range(locked, centre, spans=SPANS, steps=STEPS):
-    """Lower and upper lock edges around CENTRE, which must be locked.
+    """Lower and upper lock edges around CENTRE, which must lock with the control held.
 
     Each side tries the spans in turn until a tone does not lock, then bisects between it and the
     last tone that did.
     """
+    if not locked(centre):
+        raise lock.BenchError("the centre tone does not lock with the control held")
     edges = []
     for sign in (-1, 1):
         inside = centre
@@ -79,22 +81,26 @@ def free_running_point(runner, setup, code, log):
     Settling is judged on VTEST, as the tester sees it, because VCTRL itself carries the detector's
     ripple across the zero resistor. We hold the average of VCTRL over the last 20 tone cycles, not the
     value at the first quiet window that trim.settled reports, because the loop can still creep after it.
+    A loop still creeping at the end of the settle run gets one run more, to 150 ns, from where it ended.
     """
     run = lock.settle_runner(runner, setup.vdd, setup.f_inj)
     waves = run(code)
+    if end_spread(waves, setup.f_inj) >= END_SPREAD_V and waves["time"][-1] < lock.SETTLE_LIMIT * (1 - 1e-9):
+        vstart = average(waves["time"], waves[f"v({PROBE})"], *last_cycles(waves["time"], setup.f_inj))
+        overrides = dict(finj=setup.f_inj, code=code, tstop=lock.SETTLE_LIMIT, vstart=vstart, powerup=0)
+        _, waves = runner.run(f"settle_code{code}_again", overrides)
+
     time, vtest = waves["time"], waves["v(vtest)"]
     try:
         settle_time, _ = trim.settled(time, vtest, blank=trim.START_BLANK)
     except trim.NotSettled as error:
         raise lock.BenchError(f"VTEST at code {code}: {error}") from None
-    t_start, t_end = last_cycles(time, setup.f_inj)
-    inside = (time >= t_start) & (time <= t_end)
-    spread = numpy.ptp(vtest[inside])
+    spread = end_spread(waves, setup.f_inj)
     if not spread < END_SPREAD_V:
         raise lock.BenchError(f"VTEST at code {code} still moves by {spread * 1e3:.1f} mV over the last "
                               f"{figures.DRIFT_CYCLES} tone cycles of the settle run")
 
-    hold = average(time, waves[f"v({PROBE})"], t_start, t_end)
+    hold = average(time, waves[f"v({PROBE})"], *last_cycles(time, setup.f_inj))
     drift = drift_deg(waves, setup.f_inj)
     log(f"code {code}: VTEST quiet after {settle_time * 1e9:.1f} ns, VCTRL {hold:.4f} V at the end, "
         f"drift {drift:.2f} deg")
@@ -102,6 +108,12 @@ def free_running_point(runner, setup, code, log):
         raise lock.BenchError(f"the closed loop at code {code} is not locked at the centre tone "
                               f"(drift {drift:.1f} deg), so there is no lock range to measure")
     return hold
+
+
+def end_spread(waves, f_inj):
+    time, vtest = waves["time"], waves["v(vtest)"]
+    t_start, t_end = last_cycles(time, f_inj)
+    return float(numpy.ptp(vtest[(time >= t_start) & (time <= t_end)]))
 
 
 def held_runner(runner, code, hold, log):

@@ -33,7 +33,8 @@ def test_edges_are_found_on_their_own_side(low, high):
     lower, upper = lockrange.lock_range(locked, CENTRE)
     assert lower == pytest.approx(low, abs=resolution(0.015))
     assert upper == pytest.approx(high, abs=resolution(0.015))
-    assert len(locked.tones) == 2 + 2 * lockrange.STEPS
+    assert len(locked.tones) == 3 + 2 * lockrange.STEPS
+    assert locked.tones[0] == CENTRE
 
 
 def test_a_wide_edge_is_found_in_the_wider_span():
@@ -41,7 +42,7 @@ def test_a_wide_edge_is_found_in_the_wider_span():
     lower, upper = lockrange.lock_range(locked, CENTRE)
     assert lower == pytest.approx(0.978 * CENTRE, abs=resolution(0.015))
     assert upper == pytest.approx(1.005 * CENTRE, abs=resolution(0.015))
-    assert len(locked.tones) == 3 + 2 * lockrange.STEPS
+    assert len(locked.tones) == 4 + 2 * lockrange.STEPS
 
 
 @pytest.mark.parametrize("low, high", [(0.96 * CENTRE, 1.01 * CENTRE), (0.99 * CENTRE, 1.04 * CENTRE)])
@@ -178,10 +179,37 @@ def test_vctrl_is_held_at_the_end_of_the_settle_run(tmp_path, monkeypatch):
     assert hold == pytest.approx(1.02 * 0.585, abs=5e-4)
 
 
-def test_vctrl_still_moving_at_the_end_fails(tmp_path, monkeypatch):
+class Again:
+    """The runner of the longer settle run: its VTEST ends on FINAL, or still creeps."""
+
+    def __init__(self, creep):
+        self.creep, self.calls = creep, []
+
+    def run(self, label, overrides, extra=()):
+        self.calls.append(dict(overrides))
+        waves = Settle(0, final=0.590, creep=self.creep)(7)
+        return None, waves
+
+
+def test_vctrl_still_moving_at_the_end_gets_a_longer_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(lock, "settle_runner", lambda *arguments, **keywords: Settle(0, creep=0.5e6))
+    again = Again(creep=0.0)
+    hold = lockrange.free_running_point(again, setup(tmp_path), 7, lambda line: None)
+    assert len(again.calls) == 1
+    assert again.calls[0]["tstop"] == lock.SETTLE_LIMIT
+    assert again.calls[0]["powerup"] == 0
+    assert hold == pytest.approx(1.02 * 0.590, abs=5e-4)
+
+
+def test_vctrl_still_moving_after_the_longer_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "settle_runner", lambda *arguments, **keywords: Settle(0, creep=0.5e6))
     with pytest.raises(lock.BenchError, match="still moves"):
-        lockrange.free_running_point(None, setup(tmp_path), 7, lambda line: None)
+        lockrange.free_running_point(Again(creep=0.5e6), setup(tmp_path), 7, lambda line: None)
+
+
+def test_a_centre_that_does_not_lock_with_the_control_held_fails():
+    with pytest.raises(lock.BenchError, match="centre tone does not lock"):
+        lockrange.lock_range(window(1.001 * CENTRE, 1.01 * CENTRE), CENTRE)
 
 
 def test_a_centre_that_does_not_lock_fails(tmp_path, monkeypatch):
