@@ -15,47 +15,62 @@ xq2 outn outp tail vss npn13G2 Nx=2
 xmd ivco ivco vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd=11u
 xmt tail ivco vss vss sg13_lv_nmos w=175u l=0.5u ng=35 as=34p ad=30p ps=189u pd=187u
 
-* varactors, well on VCTRL, gates AC-coupled; l=0.3u for Q near 20 at 11 GHz
-xv1 gp vctrl gn vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
-xv2 gp vctrl gn vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
-xv3 gp vctrl gn vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
-xv4 gp vctrl gn vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
-xv5 gp vctrl gn vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
-xv6 gp vctrl gn vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
+* varactors: inversion-mode nMOS, source and drain on VCTRL, gates AC-coupled from the tank, so the
+* frequency rises with VCTRL. The kit's svaricap is not used because its well diode stops ngspice above
+* about 52 C. L=0.3u trades Q against the overlap and junction capacitance that VCTRL sees; 168 um
+* per side gives about 13 % of tuning at 10 GHz within 20 to 80 % of VDD at tt
+xv1 vctrl gp vctrl vss sg13_lv_nmos w=168u l=0.3u ng=28 as=32p ad=32p ps=224u pd=224u
+xv2 vctrl gn vctrl vss sg13_lv_nmos w=168u l=0.3u ng=28 as=32p ad=32p ps=224u pd=224u
 
-* coupling caps, 4x the varactor; 3k bias resistors settle the gates in 8 ns
-* and load the tank less than the mixer does
-xcvp outp gp cap_cmim w=41u l=41u
-xcvn outn gn cap_cmim w=41u l=41u
-* gates at VSS: with the tank swing on them, the large-signal C-V slope then sits near mid-rail
-xrvp gp vss vss rppd w=1u l=11u
-xrvn gn vss vss rppd w=1u l=11u
+* coupling caps, about 4x the inverted varactor; 1.5 kohm gate resistors settle the gates within 4 ns
+xcvp outp gp cap_cmim w=40u l=40u
+xcvn outn gn cap_cmim w=40u l=40u
+xrvp gp vgb vss rppd w=0.5u l=2.6u
+xrvn gn vgb vss rppd w=0.5u l=2.6u
 
-* band bank, binary, 41 fF per side for the LSB; switch Ron*W is 590 ohm*um (tables/switch.csv), so
-* 9 um gives the LSB branch a Q near 11 at 11 GHz and each bit keeps that Q
-xb0p outp s0p cap_cmim w=5.2u l=5.2u
-xb0n outn s0n cap_cmim w=5.2u l=5.2u
-xs0 s0p b0 s0n vss sg13_lv_nmos w=9u l=0.13u ng=3 as=1.7p ad=1.7p ps=12u pd=12u
+* gate bias, about 0.94 V at tt: a diode-connected nMOS (15 uA) on a divider, so the bias follows the
+* threshold over the corners. With the tank swing on the gates the C-V slope sits about 0.35 V below
+* the bias, not a threshold below it
+xrg1 vdd vgd vss rppd w=0.5u l=28.3u
+xmg vgd vgd vmid vss sg13_lv_nmos w=40u l=0.3u ng=8 as=7.6p ad=7.6p ps=53u pd=53u
+xrm1 vdd vmid vss rppd w=0.5u l=16.4u
+xrm2 vmid vss vss rppd w=0.5u l=19.2u
+xcm vmid vss cap_cmim w=20u l=20u
+
+* RC between the diode and the gate resistors: the diode rectified the varactors' common-mode ripple
+* and lifted the bias by up to 60 mV while the VCO ran
+xrf vgd vgb vss rppd w=0.5u l=9.5u
+xcg vgb vss cap_cmim w=26u l=26u
+
+* band bank, binary, 50 fF per side for the LSB, sized with the fixed cap below for 9.4 to 12.8 GHz at
+* mid-rail; switch Ron*W is 590 ohm*um (tables/switch.csv), so 18 um gives the LSB branch a Q near 18
+* at 11 GHz and each bit keeps that Q
+xb0p outp s0p cap_cmim w=5.74u l=5.74u
+xb0n outn s0n cap_cmim w=5.74u l=5.74u
+xs0 s0p b0 s0n vss sg13_lv_nmos w=18u l=0.13u ng=6 as=3.4p ad=3.4p ps=24u pd=24u
 xr0p s0p vss vss rppd w=0.5u l=20u
 xr0n s0n vss vss rppd w=0.5u l=20u
 
-xb1p outp s1p cap_cmim w=7.35u l=7.35u
-xb1n outn s1n cap_cmim w=7.35u l=7.35u
-xs1 s1p b1 s1n vss sg13_lv_nmos w=18u l=0.13u ng=6 as=3.4p ad=3.4p ps=24u pd=24u
+xb1p outp s1p cap_cmim w=8.1u l=8.1u
+xb1n outn s1n cap_cmim w=8.1u l=8.1u
+xs1 s1p b1 s1n vss sg13_lv_nmos w=36u l=0.13u ng=12 as=6.8p ad=6.8p ps=48u pd=48u
 xr1p s1p vss vss rppd w=0.5u l=20u
 xr1n s1n vss vss rppd w=0.5u l=20u
 
-xb2p outp s2p cap_cmim w=10.4u l=10.4u
-xb2n outn s2n cap_cmim w=10.4u l=10.4u
-xs2 s2p b2 s2n vss sg13_lv_nmos w=36u l=0.13u ng=12 as=6.8p ad=6.8p ps=48u pd=48u
+xb2p outp s2p cap_cmim w=11.49u l=11.49u
+xb2n outn s2n cap_cmim w=11.49u l=11.49u
+xs2 s2p b2 s2n vss sg13_lv_nmos w=72u l=0.13u ng=24 as=13.7p ad=13.7p ps=96u pd=96u
 xr2p s2p vss vss rppd w=0.5u l=20u
 xr2n s2n vss vss rppd w=0.5u l=20u
 
-xb3p outp s3p cap_cmim w=14.7u l=14.7u
-xb3n outn s3n cap_cmim w=14.7u l=14.7u
-xs3 s3p b3 s3n vss sg13_lv_nmos w=72u l=0.13u ng=24 as=13.7p ad=13.7p ps=96u pd=96u
+xb3p outp s3p cap_cmim w=16.2u l=16.2u
+xb3n outn s3n cap_cmim w=16.2u l=16.2u
+xs3 s3p b3 s3n vss sg13_lv_nmos w=144u l=0.13u ng=48 as=27.4p ad=27.4p ps=192u pd=192u
 xr3p s3p vss vss rppd w=0.5u l=20u
 xr3n s3n vss vss rppd w=0.5u l=20u
+
+* fixed tank capacitance, 50 fF across the tank: sets code 0 at 12.8 GHz at mid-rail
+xcf outp outn cap_cmim w=5.7u l=5.7u
 
 * wire load, tank nodes to the pair and the bank
 xwp outp vss cparasitic c=12f

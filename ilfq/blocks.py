@@ -74,26 +74,64 @@ def pd_null(corner, work, step=15):
     print(f"kpd_mv_per_rad = {abs(slope) * 1e3:.1f}")
 
 
-def vco_point(corner, code, vc, work):
-    folder = Path(work) / f"vco_{code}_{vc}"
-    log = ngspice.run(deck("vco_tune.sp", corner, {"code": code, "vc": vc}), folder, "vco_tune")
+VCO_FIGURES = ["f_ghz", "vmax", "startup_ns", "tail_min", "core_ma", "loop_gain", "cvctrl_ff", "cvctrl_rest_ff"]
+# Band codes at typical for 10, 11 and 12 GHz at mid-rail, from this bench's band sweep
+VCO_CODES = {10: 11, 11: 6, 12: 2}
+# Control points as fractions of VDD: the 20 to 80 % span, and mid-rail with +-5 % of VDD for Kvco
+CONTROLS = (0.2, 0.45, 0.5, 0.55, 0.8)
+
+
+def vco_point(corner, code, fraction, work):
+    folder = Path(work) / f"vco_{code}_{fraction:.2f}"
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    log = ngspice.run(deck("vco_tune.sp", corner, {"code": code, "vc": round(fraction * vdd, 4)}), folder, "vco_tune")
     found = ngspice.values(log)
-    return code, vc, found["f_ghz"], found["vmax"]
+    missing = [name for name in VCO_FIGURES if name not in found]
+    if missing:
+        raise measure.MeasureError(f"vco_tune at code {code}, {fraction:.2f} VDD printed no {', '.join(missing)}")
+    return {name: found[name] for name in VCO_FIGURES}
 
 
-def vco_tune(corner, work, codes=(0, 1, 7, 8, 14, 15), controls=(0.24, 0.6, 0.96)):
-    points = [(code, vc) for code in codes for vc in controls]
-    with ThreadPoolExecutor(4) as pool:
-        rows = list(pool.map(lambda point: vco_point(corner, *point, work), points))
-    table = {(code, vc): f for code, vc, f, _ in rows}
-    for code, vc, f, swing in rows:
-        print(f"code {code:2d}  VCTRL {vc:.2f} V  f {f:7.3f} GHz  swing {swing * 1e3:5.0f} mV")
-    low, mid, high = controls
-    for code in codes:
-        print(f"code {code:2d}: tuning {100 * (table[code, low] / table[code, mid] - 1):+.1f} % / "
-              f"{100 * (table[code, high] / table[code, mid] - 1):+.1f} % about mid-rail")
-    top = codes[0], codes[1]
-    print(f"top_step_pct = {100 * (table[top[0], mid] / table[top[1], mid] - 1):.2f}")
+def tuning(freq, vdd, low=0.2, high=0.8, step=0.05):
+    """Tuning about mid-rail and Kvco at mid-rail, from frequencies keyed by control as a fraction of VDD."""
+    for fraction in (low, 0.5 - step, 0.5, 0.5 + step, high):
+        if fraction not in freq:
+            raise ValueError(f"no frequency at {fraction:.2f} VDD")
+        if not freq[fraction] > 0:
+            raise ValueError(f"frequency at {fraction:.2f} VDD is {freq[fraction]}")
+    mid = freq[0.5]
+    kvco = (freq[0.5 + step] - freq[0.5 - step]) / (2 * step * vdd)
+    return {"down_pct": 100 * (freq[low] / mid - 1), "up_pct": 100 * (freq[high] / mid - 1),
+            "kvco_hz_per_v": kvco, "kvco_pct_per_v": 100 * kvco / mid}
+
+
+def vco_tune(corner, work, codes=None):
+    codes = codes or VCO_CODES
+    vdd = ngspice.CORNERS[corner]["vdd"]
+    points = [(code, fraction) for code in codes.values() for fraction in CONTROLS]
+    extra = {0, 1, 15} | {code + 1 for code in codes.values()}
+    points += [(code, 0.5) for code in sorted(extra - set(codes.values()))]
+    with ThreadPoolExecutor(2) as pool:
+        rows = dict(zip(points, pool.map(lambda point: vco_point(corner, *point, work), points)))
+
+    print(f"VCO at {corner}, VDD {vdd} V")
+    for (code, fraction), row in sorted(rows.items()):
+        print(f"code {code:2d}  VCTRL {fraction * vdd:.3f} V  f {row['f_ghz']:7.3f} GHz  swing {row['vmax'] * 1e3:4.0f} mV  "
+              f"start-up {row['startup_ns']:5.2f} ns  loop gain {row['loop_gain']:4.2f}  tail {row['tail_min']:.3f} V  "
+              f"core {row['core_ma']:.2f} mA  C_VCTRL {row['cvctrl_ff']:4.0f} fF running, {row['cvctrl_rest_ff']:4.0f} fF at rest")
+
+    print("band_ghz  code  down_pct  up_pct  kvco_mhz_per_v  kvco_pct_per_v  overlap_steps")
+    for band, code in codes.items():
+        freq = {fraction: rows[code, fraction]["f_ghz"] * 1e9 for fraction in CONTROLS}
+        figures = tuning(freq, vdd)
+        step = abs(freq[0.5] - rows[code + 1, 0.5]["f_ghz"] * 1e9)
+        overlap = (freq[0.8] - freq[0.2]) / step - 1
+        print(f"{band:8d}  {code:4d}  {figures['down_pct']:+8.2f}  {figures['up_pct']:+6.2f}  "
+              f"{figures['kvco_hz_per_v'] / 1e6:14.0f}  {figures['kvco_pct_per_v']:14.2f}  {overlap:13.2f}")
+    top = rows[0, 0.5]["f_ghz"], rows[1, 0.5]["f_ghz"]
+    print(f"band_top_ghz = {top[0]:.3f}")
+    print(f"band_bottom_ghz = {rows[15, 0.5]['f_ghz']:.3f}")
+    print(f"top_step_pct = {100 * (top[0] / top[1] - 1):.2f}")
 
 
 def main(argv=None):
@@ -101,10 +139,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["pd-null", "vco-tune"])
     parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
     parser.add_argument("--work", default=None)
+    parser.add_argument("--codes", default=None, help="VCO band codes for 10, 11 and 12 GHz, as 11,6,2")
     args = parser.parse_args(argv)
     work = Path(args.work or ROOT / "build" / args.bench / args.corner)
     try:
-        (pd_null if args.bench == "pd-null" else vco_tune)(args.corner, work)
+        if args.bench == "pd-null":
+            pd_null(args.corner, work)
+        else:
+            codes = dict(zip((10, 11, 12), map(int, args.codes.split(",")))) if args.codes else None
+            vco_tune(args.corner, work, codes)
     except (ngspice.SimulationError, measure.MeasureError, ValueError, KeyError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
