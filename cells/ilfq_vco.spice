@@ -28,19 +28,17 @@ xcvn outn gn cap_cmim w=40u l=40u
 xrvp gp vgb vss rppd w=0.5u l=2.6u
 xrvn gn vgb vss rppd w=0.5u l=2.6u
 
-* gate bias, about 0.94 V at tt: a diode-connected nMOS (15 uA) on a divider, so the bias follows the
-* threshold over the corners. With the tank swing on the gates the C-V slope sits about 0.35 V below
-* the bias, not a threshold below it
-xrg1 vdd vgd vss rppd w=0.5u l=28.3u
-xmg vgd vgd vmid vss sg13_lv_nmos w=40u l=0.3u ng=8 as=7.6p ad=7.6p ps=53u pd=53u
-xrm1 vdd vmid vss rppd w=0.5u l=16.4u
-xrm2 vmid vss vss rppd w=0.5u l=19.2u
+* gate bias, about 0.98 V at tt: a diode-connected nMOS on a divider, fed with a fixed 20 uA, so the bias
+* follows the threshold over the corners. With the tank swing on the gates the C-V slope sits about
+* 0.38 V below the bias
+xmb pb ivco vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.1p ad=1.1p ps=6.7u pd=6.7u
+xmpb pb pb vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 as=7.6p ad=6.8p ps=49u pd=47u
+xmps vgb pb vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 as=7.6p ad=6.8p ps=49u pd=47u
+xmg vgb vgb vmid vss sg13_lv_nmos w=40u l=0.3u ng=8 as=7.6p ad=7.6p ps=53u pd=53u
+xrm1 vdd vmid vss rppd w=1u l=10.8u
+xrm2 vmid vss vss rppd w=1u l=8.4u
 xcm vmid vss cap_cmim w=20u l=20u
-
-* RC between the diode and the gate resistors: the diode rectified the varactors' common-mode ripple
-* and lifted the bias by up to 60 mV while the VCO ran
-xrf vgd vgb vss rppd w=0.5u l=9.5u
-xcg vgb vss cap_cmim w=26u l=26u
+xcg vgb vss cap_cmim w=10u l=10u
 
 * band bank, binary, 50 fF per side for the LSB, sized with the fixed cap below for 9.4 to 12.8 GHz at
 * mid-rail; switch Ron*W is 590 ohm*um (tables/switch.csv), so 18 um gives the LSB branch a Q near 18
