@@ -8,26 +8,34 @@ xcin inj a cap_cmim w=18.3u l=18.3u
 * lag RC, wRC = 1.56 at 2.75 GHz (451 ohm with its contacts, 200 fF)
 xrl a b vss rppd w=2u l=3.2u
 xcl b vss cap_cmim w=11.5u l=11.5u
+
+* base bias, VBB plus a third of VDD - VBB (about 110 mV at tt): with the tone absent the emitter
+* then sits near 0.17 V or more, so the mirror stays in saturation and the average current holds
 xrb vbb b vss rppd w=0.5u l=9.5u
+xru vdd b vss rppd w=0.5u l=19u
 
-* injector, Nx=4: its internal emitter resistance (7 ohm) keeps a 3 mA pulse exponential and narrow;
-* fT peaks near 9 mA at Nx=4 (tables/npn_ft.csv), so the pulse stays on the fast side of the peak
-xq1 col b e1 vss npn13G2 Nx=4
+* injector, Nx=8 with self-heating off. Its internal re (3.6 ohm) keeps the 2 mA pulse
+* exponential and narrow. Class-C, it spends most of each cycle near zero current, where the kit's
+* thermal node stalls the time step; its rise is 1.7 kK/W x 0.35 mW, about 0.6 K, so selft=0
+xq1 col b e1 vss npn13G2 Nx=8 selft=0
 
-* light emitter degeneration (about 12 ohm), then a bypassed mirror that fixes the average
-* current at 24 x IINJ (600 uA)
-xre e1 e2 vss rppd w=10u l=0.3u
+* emitter degeneration, about 4 ohm
+xre e1 e2 vss rppd w=40u l=0.3u
+
+* bypassed mirror, 15 x IINJ (375 uA). The tone lifts the emitter by about 0.15 V, so L=2u holds
+* the current within a few % between tone on and off; 1.6 uA/um keeps its saturation voltage low
 xce e2 vss cap_cmim w=60u l=60u
-xmd iinj iinj vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xme e2 iinj vss vss sg13_lv_nmos w=96u l=0.5u ng=16 as=15.8p ad=14.9p ps=113u pd=109u
+xmd iinj iinj vss vss sg13_lv_nmos w=16u l=2u ng=2 as=3.6p ad=3.0p ps=21u pd=19u
+xme e2 iinj vss vss sg13_lv_nmos w=240u l=2u ng=24 as=39p ad=37p ps=270u pd=265u
 
-* collector fed from VDD through 330 ohm, which leaves it 0.2 V of drop at 600 uA; coupled to OUTP
+* collector fed from VDD through 330 ohm (0.12 V of drop), coupled to OUTP through 220 fF, so the
+* tone-rate harmonics of the pulse flow into the tank and not through the feed
 xrc vdd col vss rppd w=1u l=1.0u
-xck col outp cap_cmim w=8.2u l=8.2u
+xck col outp cap_cmim w=12u l=12u
 
 * matching load on OUTN
 xrcm vdd dm vss rppd w=1u l=1.0u
-xckm dm outn cap_cmim w=8.2u l=8.2u
+xckm dm outn cap_cmim w=12u l=12u
 
 * wire load
 xwc col vss cparasitic c=5f
