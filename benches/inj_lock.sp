@@ -7,6 +7,9 @@
 .include ../models/inductor3.spice
 
 .param finj=2.75e9
+.param finj0=2.75e9
+.param t1=12n
+.param t2=20n
 .param tone=0.6325
 .param code=5
 .param vc=0.6
@@ -17,8 +20,10 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 ikick outp outn pulse(0 200u 0 10p 10p 50p 1)
 
-* tone, 0 dBm available from 50 ohm
-vtone src 0 sin(0 {tone} {finj})
+* tone, 0 dBm available from 50 ohm. It starts at finj0, where the oscillator locks at once, and
+* sweeps to finj between t1 and t2 with its phase continuous, so a tone inside the lock range is
+* judged without a slow acquisition from the start-up phase
+btone src 0 v={tone}*sin(2*pi*{finj0}*time + 2*pi*({finj}-{finj0})*(time < {t1} ? 0 : (time < {t2} ? (time-{t1})*(time-{t1})/(2*({t2}-{t1})) : time-({t1}+{t2})/2)))
 rsrc src inj 50
 
 * control held

@@ -16,19 +16,19 @@ xru vdd b vss rppd w=0.5u l=19u
 
 * injector, Nx=8 with self-heating off. Its internal re (3.6 ohm) keeps the 2 mA pulse
 * exponential and narrow. Class-C, it spends most of each cycle near zero current, where the kit's
-* thermal node stalls the time step; its rise is 1.7 kK/W x 0.35 mW, about 0.6 K, so selft=0
+* thermal node stalls the time step; its rise is 1.7 kK/W x 0.3 mW, about 0.5 K, so selft=0
 xq1 col b e1 vss npn13G2 Nx=8 selft=0
 
 * emitter degeneration, about 4 ohm
 xre e1 e2 vss rppd w=40u l=0.3u
 
-* bypassed mirror, 15 x IINJ (375 uA). The tone lifts the emitter by about 0.15 V, so L=2u holds
-* the current within a few % between tone on and off; 1.6 uA/um keeps its saturation voltage low
+* bypassed mirror, 13 x IINJ (about 340 uA at tt), which puts the lock range near 0.33 %. The
+* tone lifts the emitter by about 0.15 V, and even at L=2u the mirror then gains about 10 %
 xce e2 vss cap_cmim w=60u l=60u
 xmd iinj iinj vss vss sg13_lv_nmos w=16u l=2u ng=2 as=3.6p ad=3.0p ps=21u pd=19u
-xme e2 iinj vss vss sg13_lv_nmos w=240u l=2u ng=24 as=39p ad=37p ps=270u pd=265u
+xme e2 iinj vss vss sg13_lv_nmos w=208u l=2u ng=26 as=34p ad=32p ps=235u pd=230u
 
-* collector fed from VDD through 330 ohm (0.12 V of drop), coupled to OUTP through 220 fF, so the
+* collector fed from VDD through 330 ohm (0.11 V of drop), coupled to OUTP through 220 fF, so the
 * tone-rate harmonics of the pulse flow into the tank and not through the feed
 xrc vdd col vss rppd w=1u l=1.0u
 xck col outp cap_cmim w=12u l=12u

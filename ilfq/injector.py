@@ -18,6 +18,11 @@ LOCKED_DEG = 5.0
 DRIFT_CYCLES = 20
 SPUR_CYCLES = 40
 SETTLE_TOLERANCE = 0.05
+SWEEP_END = 20e-9
+
+
+def say(line):
+    print(line, flush=True)
 
 
 # --- measurements --------------------------------------------------------------------------------
@@ -135,8 +140,9 @@ def drive_point(corner, work, f_inj, amp, theta, tone):
     }
 
 
-def drive(corner, work, f_out, amp, log=print):
+def drive(corner, work, f_out, amp, log=None):
     """Injected I4 at the in-phase point, found in two steps from the tone-off tank current."""
+    log = log or say
     f_inj = f_out / 4
     vdd = ngspice.CORNERS[corner]["vdd"]
     off = drive_point(corner, work, f_inj, amp, 0.0, 0)
@@ -170,11 +176,12 @@ def drive(corner, work, f_out, amp, log=print):
 
 # --- lock range with the control held ------------------------------------------------------------
 
-def held_point(corner, work, code, vctrl, f_inj, tone, cycles, label):
+def held_point(corner, work, code, vctrl, f_inj, tone, cycles, label, f_start=None):
+    """A run whose tone sweeps from F_START to F_INJ over 12 to 20 ns and then holds for CYCLES."""
     folder = Path(work) / label
-    waves = simulate("inj_lock.sp", corner, dict(code=code, vc=vctrl, finj=f_inj, tone=tone,
-                                                 tstop=cycles / f_inj), folder, "inj_lock.txt")
-    return waves
+    overrides = dict(code=code, vc=vctrl, finj=f_inj, finj0=f_start or f_inj, tone=tone,
+                     tstop=SWEEP_END + cycles / f_inj)
+    return simulate("inj_lock.sp", corner, overrides, folder, "inj_lock.txt")
 
 
 def free_running(waves, t_start):
@@ -199,19 +206,20 @@ def lock_verdict(waves, f_inj):
     return drift, spur, swing, float(vce.min()), float(vce.max())
 
 
-def lockrange(corner, work, code, vctrl, cycles=90, log=print, steps=3):
+def lockrange(corner, work, code, vctrl, cycles=60, log=None, steps=3):
     """Lock edges by moving the tone against the held control.
 
-    The free-running frequency comes from a tone-off run. The edges are searched from the Adler range
-    read from the locked phase at two offsets, then bisected between a locked and an unlocked tone.
+    The free-running frequency comes from a tone-off run. Each side steps the tone out by 0.2, 0.4 and
+    0.8 % until it does not lock, then bisects between the last locked and the first unlocked tone.
     """
-    free = held_point(corner, work, code, vctrl, 2.75e9, 0, 70, "free")
+    log = log or say
+    free = held_point(corner, work, code, vctrl, 2.75e9, 0, 20, "free")
     f_free = free_running(free, 15e-9)
     centre = f_free / 4
     log(f"code {code}, VCTRL {vctrl:.3f} V: free running at {f_free / 1e9:.4f} GHz")
 
     def run(f_inj, label):
-        waves = held_point(corner, work, code, vctrl, f_inj, 0.6325, cycles, label)
+        waves = held_point(corner, work, code, vctrl, f_inj, 0.6325, cycles, label, f_start=centre)
         drift, spur, swing, vce_min, vce_max = lock_verdict(waves, f_inj)
         log(f"{label}: tone {f_inj / 1e9:.6f} GHz ({100 * (4 * f_inj / f_free - 1):+.3f} %), drift {drift:.2f} deg, "
             f"spur {spur:.1f} dBc, swing {swing:.0f} mV, injector VCE {vce_min:.3f} to {vce_max:.3f} V")
@@ -239,13 +247,18 @@ def lockrange(corner, work, code, vctrl, cycles=90, log=print, steps=3):
             else:
                 outside = middle
         edges.append((inside + outside) / 2)
+
+    # the FTL holds the output where the injection pulls nothing, the middle of the range
+    middle = centre * (1 + (edges[1] - edges[0]) / 2)
+    middle_result = run(middle, "middle")
     return {
         "f_free_ghz": f_free / 1e9,
         "lower_pct": -100 * edges[0],
         "upper_pct": 100 * edges[1],
         "range_pct": 100 * (edges[0] + edges[1]) / 2,
-        "spur_dbc": centre_result[2],
-        "swing_mv": centre_result[3],
+        "spur_free_dbc": centre_result[2],
+        "spur_middle_dbc": middle_result[2],
+        "swing_mv": middle_result[3],
     }
 
 
@@ -254,7 +267,8 @@ def lockrange(corner, work, code, vctrl, cycles=90, log=print, steps=3):
 BIAS_OUTPUTS = ("i(vmvco)", "i(vminj)", "i(vmpd)", "i(vmota)", "v(vbb)")
 
 
-def bias_startup(corner, work, log=print):
+def bias_startup(corner, work, log=None):
+    log = log or say
     waves = simulate("bias_startup.sp", corner, {}, Path(work) / "bias_startup", "bias_startup.txt")
     time = waves["time"]
     ramp_end = 100e-12
