@@ -2,8 +2,8 @@
 
 .subckt ilfq_bias vdd vss ibias ivco iinj ipd iota vbb
 
-* reference diode, 100 uA from the bench. L=0.5u throughout: the gate capacitance that the first
-* microamps must charge sets the start-up time, and a quarter of the L=1u area is charged 4x as fast
+* reference diode, 100 uA from the bench. L=0.5u throughout, because the gate area on IBIAS and
+* PBIAS, charged by the first microamps after power-up, sets the start-up time
 xmn0 ibias ibias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
 * sink for the pMOS master, 2 x IBIAS, so the master's larger gm settles the shared gate sooner
@@ -18,7 +18,7 @@ xmp4 vbb pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=5.9p ad=5.4p ps=38u pd=
 xmp5 iota pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd=11u
 
 * class-C base bias, about 0.89 V at tt: VBE of a diode-connected npn13G2 plus the drop of about
-* 250 uA in 280 ohm. 300 uA in all, because the PD's replica divider takes 45 uA of it and both
+* 270 uA in 280 ohm. 300 uA in all, because the PD's replica divider takes 45 uA of it and both
 * class-C base networks charge their input coupling caps from VBB; its source resistance, about
 * 0.4 kohm, keeps VBB within 5 % while they do
 xrb vbb vbe vss rppd w=1u l=0.8u
