@@ -31,11 +31,12 @@ xlpf vdp vdn vip vin 0 ilfq_lpf
 .options method=gear reltol=1e-4
 .tran 1p 20n 0 2p
 .control
-save vdp vdn outp @q.xinj.xq1.qnpn13g2[ic]
+save vdp vdn outp @q.xinj.xq1.qnpn13g2[ic] @q.xpd.xqr.qnpn13g2[ic]
 run
 set wr_singlescale
 set wr_vecnames
 let ic = @q.xinj.xq1.qnpn13g2[ic]
-wrdata pd_null.txt v(vdp) v(vdn) ic v(outp)
+let icr = @q.xpd.xqr.qnpn13g2[ic]
+wrdata pd_null.txt v(vdp) v(vdn) ic v(outp) icr
 .endc
 .end

@@ -2,24 +2,24 @@
 
 .subckt ilfq_ota vdd vss inp inn vctrl vtest iota
 
-* tail, 900 uA: 9 x IOTA
+* tail, 800 uA: 8 x IOTA
 xmd iota iota vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd=11u
-xmt tail iota vss vss sg13_lv_nmos w=90u l=0.5u ng=18 as=15.8p ad=15.3p ps=108u pd=106u
+xmt tail iota vss vss sg13_lv_nmos w=80u l=0.5u ng=16 as=14.3p ad=13.6p ps=96u pd=93u
 
-* input pair, small because the PD's 3.6 kohm output drives its gate capacitance; at 11 uA/um and
-* L=0.35u it runs near gm/ID 10 (tables/mos_gmid.csv), about 4.3 mS
-xm1 x inp tail vss sg13_lv_nmos w=40u l=0.35u ng=8 as=6.4p ad=5.8p ps=49u pd=44u
-xm2 vctrl inn tail vss sg13_lv_nmos w=40u l=0.35u ng=8 as=6.4p ad=5.8p ps=49u pd=44u
+* input pair at gm/ID near 13 (tables/mos_gmid.csv, 6.7 uA/um at L=0.2u). Its gate capacitance
+* against the PD's 2.4 kohm loads is the chain's slowest pole, so the pair stays short. At
+* L=0.35u its offset sigma fell from 2.5 to 1.8 mV, but its input capacitance rose by half
+xm1 x inp tail vss sg13_lv_nmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
+xm2 vctrl inn tail vss sg13_lv_nmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 
-* mirror load, wide so its diode sits near 0.65 V and leaves the pair in saturation; L=0.5u keeps
-* the mirror pole near 1 GHz, out of the loop's way
-xm3 x x vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=17.5p ad=17.5p ps=112u pd=112u
-xm4 vctrl x vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=17.5p ad=17.5p ps=112u pd=112u
+* mirror load, short for a fast mirror pole
+xm3 x x vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
+xm4 vctrl x vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 
-* loop filter: 300 ohm proportional resistor, 24 pF loop capacitor. With the 1.0 pF that the varactor
-* wells put on VCTRL this is a third-order filter; R_Z stays low to keep its pole above 500 MHz
-xrz vctrl z vss rppd w=2u l=2u
-xcl z vss cap_cmim w=126u l=126u
+* loop filter: R_Z 70 ohm against about 0.7 pF of varactor on VCTRL (a pole near 3 GHz), and 60 pF,
+* so the integral zero sits near 38 MHz
+xrz vctrl z vss rppd w=4u l=0.81u
+xcl z vss cap_cmim w=200u l=200u
 
 * test pin resistor, 20 kohm
 xrt vctrl vtest vss rppd w=0.5u l=38u

@@ -25,23 +25,25 @@ def deck(bench, corner, overrides):
             + body.replace("\n.end\n", f"\n{params}\n.end\n"))
 
 
-def pd_point(corner, theta, work):
+def pd_point(corner, theta, work, f_inj=F_INJ):
     folder = Path(work) / f"pd_null_{theta:+.0f}"
-    ngspice.run(deck("pd_null.sp", corner, {"theta": theta}), folder, "pd_null")
+    ngspice.run(deck("pd_null.sp", corner, {"theta": theta, "finj": f_inj}), folder, "pd_null")
     waves = measure.read_table(folder / "pd_null.txt")
     time = waves["time"]
-    t_end = 10e-9 + 27 / F_INJ
-    grid = numpy.linspace(10e-9, t_end, 27 * 512, endpoint=False)
+    # 24 tone periods fit in the run down to 2.5 GHz
+    t_end = 10e-9 + 24 / f_inj
+    grid = numpy.linspace(10e-9, t_end, 24 * 512, endpoint=False)
     vd = numpy.interp(grid, time, waves["v(vdn)"] - waves["v(vdp)"]).mean()
     current = -numpy.interp(grid, time, waves["ic"])
     outp = numpy.interp(grid, time, waves["v(outp)"])
 
     # Pulse timing from the collector current's tone-rate component: at 4 f_inj the tank's swing
     # drives a displacement current through the collector-base capacitance that is no injection
-    tone = numpy.mean(current * numpy.exp(-2j * numpy.pi * F_INJ * grid))
-    tank = numpy.mean(outp * numpy.exp(-2j * numpy.pi * 4 * F_INJ * grid))
+    tone = numpy.mean(current * numpy.exp(-2j * numpy.pi * f_inj * grid))
+    tank = numpy.mean(outp * numpy.exp(-2j * numpy.pi * 4 * f_inj * grid))
     angle = numpy.degrees(numpy.angle(numpy.exp(4j * numpy.angle(tone)) / tank))
-    return theta, vd, angle
+    replica = numpy.interp(grid, time, waves["icr"]).mean()
+    return theta, vd, angle, replica
 
 
 def zero_crossing(x, y, rising):
@@ -52,26 +54,34 @@ def zero_crossing(x, y, rising):
     raise ValueError("no crossing in the sweep")
 
 
-def pd_null(corner, work, step=15):
+def pd_null(corner, work, step=15, f_inj=F_INJ):
+    """V_pk, K_PD and the null against the injector's in-phase point, from a sweep of output phase."""
     thetas = list(range(-180, 180, step))
-    with ThreadPoolExecutor(4) as pool:
-        rows = list(pool.map(lambda theta: pd_point(corner, theta, work), thetas))
+    with ThreadPoolExecutor(2) as pool:
+        rows = list(pool.map(lambda theta: pd_point(corner, theta, work, f_inj), thetas))
     x = numpy.array([row[0] for row in rows])
     vd = numpy.array([row[1] for row in rows])
     angle = numpy.array([row[2] for row in rows])
-    for theta, v, a in rows:
+    for theta, v, a, _ in rows:
         print(f"theta {theta:+5.0f} deg  VDN-VDP {v * 1e3:+7.2f} mV  injector pulse against V(OUTP) {a:+7.1f} deg")
 
     # The loop settles where VDN-VDP rises through zero, the way its OTA is wired. The injector's phase
-    # falls as theta rises, so its wrap from -180 to +180 is a rise and is passed over.
-    null = zero_crossing(x, vd, rising=True)
-    in_phase = zero_crossing(x, angle, rising=False)
+    # falls as theta rises, so its wrap from -180 to +180 is a rise and is passed over. The first point
+    # is repeated one turn on, so a null near +-180 degrees is found too.
+    closed = numpy.append(x, x[0] + 360)
+    null = (zero_crossing(closed, numpy.append(vd, vd[0]), rising=True) + 180) % 360 - 180
+    in_phase = (zero_crossing(closed, numpy.append(angle, angle[0]), rising=False) + 180) % 360 - 180
     error = (null - in_phase + 180) % 360 - 180
-    slope = numpy.gradient(vd, numpy.radians(x))[numpy.argmin(abs(x - null))]
-    print(f"pd_null_deg = {null:.2f}")
-    print(f"injector_in_phase_deg = {in_phase:.2f}")
-    print(f"null_error_deg = {error:.2f}")
-    print(f"kpd_mv_per_rad = {abs(slope) * 1e3:.1f}")
+    nearest = numpy.argmin(abs((x - null + 180) % 360 - 180))
+    step_rad = numpy.radians(step)
+    slope = (vd[(nearest + 1) % len(vd)] - vd[nearest - 1]) / (2 * step_rad)
+    figures = {"pd_null_deg": null, "injector_in_phase_deg": in_phase, "null_error_deg": error,
+               "kpd_mv_per_rad": abs(slope) * 1e3, "vpk_mv": (vd.max() - vd.min()) / 2 * 1e3,
+               "replica_current_ua": float(numpy.mean([row[3] for row in rows])) * 1e6}
+    for name in ("pd_null_deg", "injector_in_phase_deg", "null_error_deg"):
+        print(f"{name} = {figures[name]:.2f}")
+    print(f"kpd_mv_per_rad = {figures['kpd_mv_per_rad']:.1f}")
+    return figures
 
 
 def vco_point(corner, code, vc, work):
