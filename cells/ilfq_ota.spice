@@ -7,8 +7,8 @@ xmd iota iota vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd=1
 xmt tail iota vss vss sg13_lv_nmos w=80u l=0.5u ng=16 as=14.3p ad=13.6p ps=96u pd=93u
 
 * input pair at gm/ID near 13 (tables/mos_gmid.csv, 6.7 uA/um at L=0.2u). Its gate capacitance
-* against the PD's 2.4 kohm loads is the chain's slowest pole, so the pair stays short. Its length
-* mismatch (2 nm sigma) then sets much of the offset
+* against the PD's 2.4 kohm loads is the chain's slowest pole, so the pair stays short. At
+* L=0.35u its offset sigma fell from 2.5 to 1.8 mV, but its input capacitance rose by half
 xm1 x inp tail vss sg13_lv_nmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 xm2 vctrl inn tail vss sg13_lv_nmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 
