@@ -22,6 +22,8 @@ xmp5 iota pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd
 * class-C base networks charge their input coupling caps from VBB; its source resistance, about
 * 0.4 kohm, keeps VBB within 5 % while they do
 xrb vbb vbe vss rppd w=1u l=0.8u
-xqr vbe vbe vss vss npn13G2 Nx=1
+* self-heating off, because its thermal node stopped the fast corner's first time point; 270 uA at
+* 0.75 V into the kit's 11.3 kK/W for Nx=1 is a 2.3 K rise, set through dtemp
+xqr vbe vbe vss vss npn13G2 Nx=1 selft=0 dtemp=2.3
 xcb vbb vss cap_cmim w=10u l=10u
 .ends ilfq_bias

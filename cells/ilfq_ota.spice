@@ -21,6 +21,7 @@ xm4 vctrl x vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68
 xrz vctrl z vss rppd w=4u l=0.81u
 xcl z vss cap_cmim w=200u l=200u
 
-* test pin resistor, 20 kohm
-xrt vctrl vtest vss rppd w=0.5u l=38u
+* test pin resistor, 5 kohm: with the tester's 1 pF it settles in 5 ns, and above the beat it still
+* keeps the probe off VCTRL
+xrt vctrl vtest vss rppd w=0.5u l=9.5u
 .ends ilfq_ota

@@ -47,8 +47,9 @@ xcr2 vr vss cap_cmim w=30u l=30u
 xrdp vr vdp vss rppd w=4u l=36.9u
 xrdn vr vdn vss rppd w=4u l=36.9u
 
-* switch gate bias, 0.85 V, the best for K_PD of 0.85, 0.90 and 0.95 V
-xrb1 vdd vgs vss rppd w=0.5u l=16.27u
+* switch gate bias, 0.95 V: it holds the replica's collector up at the pulse peak. At 0.85 V the
+* replica saturated at slow (VCE 0.12 V with VBE 0.95 V) and its VBIC model stopped the run
+xrb1 vdd vgs vss rppd w=0.5u l=10.5u
 xrb2 vgs vss vss rppd w=0.5u l=40u
 xcb1 vgs vss cap_cmim w=10u l=10u
 
