@@ -22,7 +22,7 @@ CELLS = ["ilfq_vco", "ilfq_inj", "ilfq_pd", "ilfq_lpf", "ilfq_ota", "ilfq_bias"]
 WAVES = "lock_typ.txt"
 PROBE = "xdut.vctrl"
 
-SETTLE_FIRST = 80e-9
+SETTLE_FIRST = 50e-9
 SETTLE_LIMIT = 150e-9
 FINAL_CYCLES = 100
 

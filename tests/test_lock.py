@@ -217,7 +217,7 @@ def test_settle_runs_short_from_rest_and_chain_the_locked_vctrl():
     run = lock.settle_runner(runner, 1.2, 2.75e9)
     waves = run(7)
     run(8)
-    assert [call["tstop"] for call in runner.calls] == [80e-9, 80e-9]
+    assert [call["tstop"] for call in runner.calls] == [50e-9, 50e-9]
     assert [call["powerup"] for call in runner.calls] == [0, 0]
     assert runner.calls[0]["vstart"] == 0.6
     assert runner.calls[1]["vstart"] == pytest.approx(1.02 * 0.40, abs=2e-3)
@@ -236,7 +236,7 @@ def test_an_unlocked_run_does_not_chain_its_vctrl():
 def test_a_slow_settle_is_run_again_to_150_ns():
     runner = FakeRunner({7: 0.40}, tau=30e-9)
     waves = lock.settle_runner(runner, 1.2, 2.75e9)(7)
-    assert [call["tstop"] for call in runner.calls] == [80e-9, 150e-9]
+    assert [call["tstop"] for call in runner.calls] == [50e-9, 150e-9]
     assert [call["vstart"] for call in runner.calls] == [0.6, 0.6]
     assert waves["time"][-1] == pytest.approx(150e-9)
 

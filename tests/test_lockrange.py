@@ -141,7 +141,7 @@ def test_the_settle_deck_writes_vctrl(tmp_path, monkeypatch):
     lockrange.main([], environment(tmp_path))
     assert "v(xdut.vctrl)" in [line for line in decks[0].splitlines() if line.startswith("wrdata")][0]
     code = bands.start_code(11.0, bands.read_bands())
-    assert decks[0].splitlines()[-2].startswith(f".param finj=2750000000 code={code} tstop=8e-08 vstart=0.6")
+    assert decks[0].splitlines()[-2].startswith(f".param finj=2750000000 code={code} tstop=5e-08 vstart=0.6")
 
 
 def test_missing_header_exits_non_zero(tmp_path, capsys):
