@@ -34,16 +34,25 @@ def pd_point(corner, theta, work, f_inj=F_INJ):
     t_end = 10e-9 + 24 / f_inj
     grid = numpy.linspace(10e-9, t_end, 24 * 512, endpoint=False)
     vd = numpy.interp(grid, time, waves["v(vdn)"] - waves["v(vdp)"]).mean()
-    current = -numpy.interp(grid, time, waves["ic"])
-    outp = numpy.interp(grid, time, waves["v(outp)"])
-
-    # Pulse timing from the collector current's tone-rate component: at 4 f_inj the tank's swing
-    # drives a displacement current through the collector-base capacitance that is no injection
-    tone = numpy.mean(current * numpy.exp(-2j * numpy.pi * f_inj * grid))
-    tank = numpy.mean(outp * numpy.exp(-2j * numpy.pi * 4 * f_inj * grid))
-    angle = numpy.degrees(numpy.angle(numpy.exp(4j * numpy.angle(tone)) / tank))
+    angle = injection_phase_deg(grid, numpy.interp(grid, time, waves["ic"]),
+                                numpy.interp(grid, time, waves["v(outp)"]), f_inj)
     replica = numpy.interp(grid, time, waves["icr"]).mean()
     return theta, vd, angle, replica
+
+
+def injection_phase_deg(grid, collector, outp, f_inj):
+    """Phase of the injector's pulse against the OUTP trough, in degrees of output phase.
+
+    The oscillator's own pair draws its current from OUTP at the trough, so an injector pulse drawn
+    there is in phase with it and this returns zero. The pulse timing comes from the collector current's
+    tone-rate component, because at 4 f_inj the tank's swing drives a displacement current through the
+    collector-base capacitance that is no injection. GRID is uniform and holds whole tone periods.
+    """
+    tone = numpy.mean(collector * numpy.exp(-2j * numpy.pi * f_inj * grid))
+    tank = numpy.mean(outp * numpy.exp(-2j * numpy.pi * 4 * f_inj * grid))
+    if abs(tone) == 0 or abs(tank) == 0:
+        raise ValueError("no tone-rate collector current or no output swing to take a phase from")
+    return float(numpy.degrees(numpy.angle(numpy.exp(4j * numpy.angle(tone)) / -tank)))
 
 
 def zero_crossing(x, y, rising):
@@ -65,11 +74,12 @@ def pd_null(corner, work, step=15, f_inj=F_INJ):
     for theta, v, a, _ in rows:
         print(f"theta {theta:+5.0f} deg  VDN-VDP {v * 1e3:+7.2f} mV  injector pulse against V(OUTP) {a:+7.1f} deg")
 
-    # The loop settles where VDN-VDP rises through zero, the way its OTA is wired. The injector's phase
-    # falls as theta rises, so its wrap from -180 to +180 is a rise and is passed over. The first point
-    # is repeated one turn on, so a null near +-180 degrees is found too.
+    # The loop settles where VDN-VDP falls through zero, the way its OTA is wired: the whole circuit
+    # then tracks a band code step in the right sense. The injector's phase falls as theta rises, so its
+    # wrap from -180 to +180 is a rise and is passed over. The first point is repeated one turn on, so a
+    # null near +-180 degrees is found too.
     closed = numpy.append(x, x[0] + 360)
-    null = (zero_crossing(closed, numpy.append(vd, vd[0]), rising=True) + 180) % 360 - 180
+    null = (zero_crossing(closed, numpy.append(vd, vd[0]), rising=False) + 180) % 360 - 180
     in_phase = (zero_crossing(closed, numpy.append(angle, angle[0]), rising=False) + 180) % 360 - 180
     error = (null - in_phase + 180) % 360 - 180
     nearest = numpy.argmin(abs((x - null + 180) % 360 - 180))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ilfq.blocks import zero_crossing  # noqa: E402
+from ilfq.blocks import injection_phase_deg, zero_crossing  # noqa: E402
 
 THETA = np.arange(-180, 180, 15.0)
 
@@ -32,3 +32,43 @@ def test_a_phase_wrap_is_not_a_falling_crossing():
 def test_no_crossing_fails():
     with pytest.raises(ValueError):
         zero_crossing(THETA, np.ones_like(THETA), rising=True)
+
+
+# --- injector phase against the OUTP trough --------------------------------------------------------
+
+F_INJ = 2.75e9
+GRID = np.linspace(0, 12 / F_INJ, 12 * 512, endpoint=False)
+
+
+def pulses(t0):
+    """Narrow collector-current pulses once a tone period, centred at T0."""
+    offset = (GRID - t0 + 0.5 / F_INJ) % (1 / F_INJ) - 0.5 / F_INJ
+    return 1e-3 * np.exp(-(offset / 8e-12) ** 2)
+
+
+def outp(phase_deg=0.0):
+    return 1.2 + 0.2 * np.cos(2 * np.pi * 4 * F_INJ * GRID + np.radians(phase_deg))
+
+
+def test_a_pulse_at_the_trough_is_in_phase():
+    # OUTP = cos(4 w t) has its trough half an output period in
+    trough = 0.5 / (4 * F_INJ)
+    assert injection_phase_deg(GRID, pulses(trough), outp(), F_INJ) == pytest.approx(0, abs=0.5)
+
+
+def test_a_pulse_at_the_crest_is_180_degrees_off():
+    angle = injection_phase_deg(GRID, pulses(0.0), outp(), F_INJ)
+    assert abs(angle) == pytest.approx(180, abs=0.5)
+
+
+@pytest.mark.parametrize("late_deg", [30.0, -45.0])
+def test_a_late_pulse_reads_with_its_sign(late_deg):
+    # A pulse later than the trough by LATE_DEG of output phase reads as that much behind it
+    trough = 0.5 / (4 * F_INJ)
+    t0 = trough + late_deg / 360 / (4 * F_INJ)
+    assert injection_phase_deg(GRID, pulses(t0), outp(), F_INJ) == pytest.approx(-late_deg, abs=0.5)
+
+
+def test_no_current_fails():
+    with pytest.raises(ValueError, match="no tone-rate"):
+        injection_phase_deg(GRID, 0 * GRID, outp(), F_INJ)
