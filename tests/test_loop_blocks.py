@@ -85,15 +85,16 @@ def test_read_sweep(tmp_path):
 
 
 def fake_point(null, in_phase, amplitude=0.1):
+    """VDN - VDP falling through zero at NULL, and the injector's phase falling through zero at IN_PHASE."""
     def point(corner, theta, work, f_inj):
-        vd = amplitude * np.sin(np.radians(theta - null))
+        vd = -amplitude * np.sin(np.radians(theta - null))
         angle = -((theta - in_phase + 180) % 360 - 180)
         return theta, vd, angle, 2e-4
     return point
 
 
 @pytest.mark.parametrize("null, in_phase", [(40.0, 30.0), (175.0, 170.0), (-178.0, 175.0)])
-def test_pd_null_finds_the_rising_null_and_its_error(monkeypatch, null, in_phase):
+def test_pd_null_finds_the_falling_null_and_its_error(monkeypatch, null, in_phase):
     from ilfq import blocks
     monkeypatch.setattr(blocks, "pd_point", fake_point(null, in_phase))
     figures = blocks.pd_null("tt", "unused")
@@ -101,6 +102,14 @@ def test_pd_null_finds_the_rising_null_and_its_error(monkeypatch, null, in_phase
     assert figures["null_error_deg"] == pytest.approx((null - in_phase + 180) % 360 - 180, abs=0.5)
     assert figures["kpd_mv_per_rad"] == pytest.approx(100 * np.sin(np.radians(15)) / np.radians(15), rel=0.01)
     assert figures["vpk_mv"] == pytest.approx(100, rel=0.01)
+
+
+def test_pd_null_passes_over_the_rising_null(monkeypatch):
+    from ilfq import blocks
+    monkeypatch.setattr(blocks, "pd_point", fake_point(200.0, 20.0, amplitude=-0.1))
+    figures = blocks.pd_null("tt", "unused")
+    assert figures["pd_null_deg"] == pytest.approx(20.0, abs=0.5)
+    assert figures["null_error_deg"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_pd_null_without_a_null_fails(monkeypatch):
