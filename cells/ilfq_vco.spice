@@ -41,23 +41,23 @@ xrm2 vmid vss vss rppd w=1u l=8.4u
 xcm vmid vss cap_cmim w=20u l=20u
 xcg vgb vss cap_cmim w=10u l=10u
 
-* band bank, binary, 49 fF per side for the LSB, sized with the fixed cap below for 9.4 to 12.8 GHz at
-* mid-rail; switch Ron*W is 590 ohm*um (tables/switch.csv), so 18 um gives the LSB branch a Q near 18
+* band bank, 42, 100, 200 and 390 fF per side, sized with the fixed cap below for 9.4 to 12.8 GHz at
+* mid-rail; the LSB is below half of bit 1 to hold the step at the top code within 2.9 % at slow; switch Ron*W is 590 ohm*um (tables/switch.csv), so 18 um gives the LSB branch a Q near 18
 * at 11 GHz and each bit keeps that Q
-xb0p outp s0p cap_cmim w=5.7u l=5.7u
-xb0n outn s0n cap_cmim w=5.7u l=5.7u
+xb0p outp s0p cap_cmim w=5.25u l=5.25u
+xb0n outn s0n cap_cmim w=5.25u l=5.25u
 xs0 s0p b0 s0n vss sg13_lv_nmos w=18u l=0.13u ng=6 as=3.4p ad=3.4p ps=24u pd=24u
 xr0p s0p vss vss rppd w=0.5u l=20u
 xr0n s0n vss vss rppd w=0.5u l=20u
 
-xb1p outp s1p cap_cmim w=8.06u l=8.06u
-xb1n outn s1n cap_cmim w=8.06u l=8.06u
+xb1p outp s1p cap_cmim w=8.15u l=8.15u
+xb1n outn s1n cap_cmim w=8.15u l=8.15u
 xs1 s1p b1 s1n vss sg13_lv_nmos w=36u l=0.13u ng=12 as=6.8p ad=6.8p ps=48u pd=48u
 xr1p s1p vss vss rppd w=0.5u l=20u
 xr1n s1n vss vss rppd w=0.5u l=20u
 
-xb2p outp s2p cap_cmim w=11.43u l=11.43u
-xb2n outn s2n cap_cmim w=11.43u l=11.43u
+xb2p outp s2p cap_cmim w=11.55u l=11.55u
+xb2n outn s2n cap_cmim w=11.55u l=11.55u
 xs2 s2p b2 s2n vss sg13_lv_nmos w=72u l=0.13u ng=24 as=13.7p ad=13.7p ps=96u pd=96u
 xr2p s2p vss vss rppd w=0.5u l=20u
 xr2n s2n vss vss rppd w=0.5u l=20u
