@@ -247,7 +247,7 @@ def logger(path):
 # --- trim and final run --------------------------------------------------------------------------
 
 def settle_runner(runner, vdd, f_inj):
-    """run(code) for ilfq.trim: a closed-loop run at CODE from an operating point with the oscillator at rest.
+    """run(code) for ilfq.trim: a closed-loop run at CODE from power-up, VCTRL started at a set value.
 
     A run is 80 ns first and is made again to 150 ns only when VTEST has not settled, to save CPU time.
     It starts VCTRL from the last locked code's VCTRL, or from mid-rail. Each code's table is kept in
@@ -257,7 +257,7 @@ def settle_runner(runner, vdd, f_inj):
 
     def run(code):
         for tstop in (SETTLE_FIRST, SETTLE_LIMIT):
-            overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"], powerup=0)
+            overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"], powerup=1)
             _, waves = runner.run(f"settle_code{code}_{tstop * 1e9:.0f}ns", overrides)
             run.records[code] = waves
             try:
@@ -287,8 +287,8 @@ def end_average(waves, column, f_inj, cycles=figures.DRIFT_CYCLES):
 
 
 def final_run(runner, code, vstart, f_inj):
-    """100 tone cycles from the operating point with VCTRL at the trimmed value and the output phase free."""
-    overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart, powerup=0)
+    """100 tone cycles from power-up with VCTRL started at the trimmed value and the output phase free."""
+    overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart, powerup=1)
     return runner.run(f"final_code{code}", overrides)
 
 

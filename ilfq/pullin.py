@@ -68,8 +68,8 @@ def starts(runner, setup, log):
 
 
 def pull_in(runner, setup, code, vstart, side):
-    """Time from the operating point (oscillator at rest, VCTRL at VSTART) to lock, or None."""
-    overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=0)
+    """Time from power-up, VCTRL started at VSTART, to lock, or None."""
+    overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=1)
     _, waves = runner.run(f"pullin_{'above' if side > 0 else 'below'}", overrides)
     return measure.lock_time(waves["time"], waves["vdiff"], setup.f_inj)
 

@@ -65,3 +65,15 @@ def test_budget_point_reproduces_the_worked_case():
     assert point["pull_in_pct"] == pytest.approx(5.1, abs=0.1)
     assert point["offset_cost_pct"] == pytest.approx(0.374, abs=0.005)
     assert point["pull_in_ns"] == pytest.approx(144, rel=0.02)
+
+
+def test_kvco_of_a_straight_curve_in_either_sense():
+    control = [0.2, 0.4, 0.6, 0.8, 1.0]
+    rising = [9.0e9, 9.5e9, 10.0e9, 10.5e9, 11.0e9]
+    assert budget.kvco_at(control, rising, 10e9) == pytest.approx(2.5e9, rel=1e-6)
+    assert budget.kvco_at(control, rising[::-1], 10e9) == pytest.approx(-2.5e9, rel=1e-6)
+
+
+def test_kvco_outside_the_curve_fails():
+    with pytest.raises(budget.measure.MeasureError):
+        budget.kvco_at([0.2, 0.4], [9.9e9, 10.1e9], 10e9, span=0.02)
