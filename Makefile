@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff tables pd-null vco-tune budget pull-in sweeps clean
+.PHONY: setup lock test unit signoff tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
@@ -48,6 +48,11 @@ sweeps: setup
 	$(PYTHON) -m ilfq.sweeps trim_mismatch --jobs 6 --record records/trim_mismatch.txt
 	$(PYTHON) -m ilfq.sweeps lockrange_fast --jobs 3 --record records/lockrange_fast.txt
 	$(PYTHON) -m ilfq.sweeps lock_between --jobs 2 --record records/lock_between.txt
+	$(PYTHON) -m ilfq.sweeps pd_null_corners --jobs 2 --record records/pd_null_corners.txt
+
+# Each block's shortest bench at the crossings of process, temperature, supply and passives
+crossed-corners: setup
+	$(PYTHON) -m ilfq.sweeps crossed_corners --jobs 4 --record records/crossed_corners.txt
 
 clean:
 	rm -rf build

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Failures met while bringing up the first cut at the typical corner, each with its cause and fix.
-Every figure here comes from schematic simulation at the typical corner (tt, 1.2 V, 27 C), in the
-development runs named in each note. None comes from a drawn layout.
+Failures met while bringing up the design, each with its cause and fix. Every figure here comes from
+schematic simulation in the development runs or block benches named in each note. None comes from a
+drawn layout. The first part covers the first cut at the typical corner (tt, 1.2 V, 27 C). The second
+covers the rework for pull-in and the corners, and says where it replaced a fix of the first part.
 
 Varactor bias never settled
 ---------------------------
@@ -91,23 +92,26 @@ component at f_inj, which the tank does not drive.
 Trim read the power-up bump
 ---------------------------
 
-Each trim run starts at power-up, and VTEST shows a flat-topped bump of about 40 mV while the bias
-comes up. The settling test (2 mV over 5 ns) took that top for a settled loop at about 10 ns, read the
-code as too high, and walked the code the wrong way. The trim now reads VTEST only after 30 ns.
+Each trim run starts at power-up, and VTEST showed a flat-topped bump of about 40 mV while the first
+cut's bias came up. The settling test (2 mV over 5 ns) took that top for a settled loop at about 10 ns,
+read the code as too high, and walked the code the wrong way. The trim read VTEST only after 30 ns.
+With the faster bias the blank is now 15 ns, and the trim reads VTEST only from a locked code.
 
 Final lock run starts from power-up
 -----------------------------------
 
 The lock bench's final run is 100 tone cycles (36 ns at 11 GHz) from power-up, with VCTRL started at
-the trimmed value. The bias takes about 20 ns of that, and the loop about 70 ns to lock from code 5,
-so lock_drift is missed at tt (127 degrees). This is open.
+the trimmed value. The first cut's bias took about 20 ns of that, and its loop about 70 ns to lock from
+code 5, so lock_drift was missed at tt (127 degrees). The bias now settles within 3 ns and the final
+run starts from the trimmed control (second part).
 
 Supply ramp at the fast corner
 ------------------------------
 
-At the fast corner (ff, 1.26 V, 85 C) ngspice stops 21 ps into the 100 ps supply ramp with a time step
-failure on the bias nodes. Ramping IBIAS after the supply, other integration settings, and turning off
-the HBTs' self-heating did not help. This is open.
+At the fast corner (ff, 1.26 V, 85 C) ngspice stopped 21 ps into the 100 ps supply ramp with a time step
+failure on the bias nodes. The cause was the kit's sg13_hv_svaricap, whose well diode's junction
+potential falls below zero above about 52 C. The varactors are now kit nMOS transistors (see the
+second part), and the whole circuit runs at fast.
 
 Crossed PD outputs still lock at typical
 ----------------------------------------
@@ -117,3 +121,129 @@ With the PD outputs crossed into the loop filter, the lock_typ deck still locks 
 hardly matters there. So lock_typical alone does not show the loop's polarity. That planted fault
 stays in the sign-off configuration as a listed miss. A reversed band code bus, a slip that the row
 does catch (2470 degrees of drift), is the second planted circuit fault.
+
+
+Rework for pull-in and the corners
+==================================
+
+MOS varactors and the VCO
+-------------------------
+
+A pMOS pair with source, drain and well on VCTRL and gates on the tank tunes the wrong way in
+inversion. In accumulation, with the gates at VDD, it hardly tunes above mid-rail (17 to 14 fF per
+10 um from 0.6 to 0.96 V). The varactors are inversion-mode sg13_lv_nmos with source and drain on
+VCTRL and AC-coupled gates near 0.98 V.
+
+With the gates biased from a divider alone, the centre of the C-V slope moved with the corner (code 15
+gave -9.3/+2.3 % at slow and -2.7/+11.6 % at fast), because the threshold moves by about 0.08 V while
+a divider follows VDD the other way. The gate bias is now a diode-connected nMOS on a divider, fed with
+a current mirrored from IVCO, so it tracks the threshold.
+
+A 20 uA source into 1 pF and a large pMOS mirror left that gate bias settling with a time constant
+near 15 ns, and the 16 to 22 ns tuning benches read a bias 60 to 90 mV low. A 60 ns run showed it.
+Small mirror devices and 150 fF now settle within the bench's window.
+
+The pair's negative conductance at 10 GHz was only 58 % of gm/2 taken from the operating point, so
+the start-up loop gain was overstated. The VCO bench now measures the tank's conductance with and
+without tail current. With the injector's and PD's loads on the tank the band fell by about 3 % and
+the loop gain at code 15 was 2.2 with an Nx=2 pair. The pair is now Nx=4 (loop gain 3.03 at code 15,
+tt) and the bank and fixed capacitor were resized on the loaded bench.
+
+The varactor's C-V is steep at mid-rail and flat near the ends, so Kvco at mid-rail is 45 to 61 %/V
+(VCO bench, three corners), four to five times the 10.4 %/V that the pull-in budget was worked with.
+Tuning over 20 to 80 % of VDD is -6.2 to -7.3 % and +6.0 to +8.9 % at the 10 GHz code. This is left as
+it is; the budget below is worked with the measured Kvco.
+
+Injector
+--------
+
+The first cut's 600 uA pulse, with about 19 ohm of emitter resistance and the bypass capacitor's
+11 ohm at the tone rate, was 81 ps wide (80 degrees of tone), and its fourth harmonic was only 0.11 of
+the average current. An Nx=8 device, 4 ohm of rppd and about 340 uA give a 65 to 70 ps pulse and a
+fourth harmonic near 0.45 of the average.
+
+The pulse's tone-rate currents (about 1 mA at f_inj and 0.7 mA at 2 f_inj) flowed through the 330 ohm
+feed, because the 100 fF coupling capacitor was 580 ohm at f_inj. The collector dropped about 0.2 V
+just as the pulse met the OUTP trough, and the injector saturated. A 220 fF capacitor sends those
+currents into the tank, which is low impedance away from resonance. VCE at the pulse peak at the
+in-phase point is now 0.56 V at slow (injector bench, tank driven).
+
+VBB alone left the emitter at 0.08 V with the tone absent, so the emitter mirror gave 416 of its
+600 uA and the feed's drop vanished. The base is now pulled up by a third of VDD - VBB, which puts the
+emitter at 0.18 V or more. The kit nMOS's output conductance still leaves about 9 % between the tone
+on and absent.
+
+With a 3.3 kohm base network the emitter was still at VSS 4 ns after power-up, when the tank's
+start-up overshoot arrived, and the injector's VCE reached 1.37 V at tt. A 1.6 kohm Thevenin brings
+the emitter up first.
+
+Class-C HBTs and the time step
+------------------------------
+
+The injector and the PD's replica spend most of each cycle near zero current, where the kit's
+self-heating node stalls the time step. Both now have selft=0, with the temperature rise from the
+kit's rth and their average power set through dtemp (0.5 K and 0.7 K). At slow the replica still
+stopped a run at 44 ns: it saturated at the pulse peak (VCE 0.12 V with VBE 0.95 V), because the
+switches' 0.85 V gate bias left its collector low in the cold. The gate bias is now 0.95 V, which costs
+about a fifth of V_pk at tt (pd-null: 91 against 117 mV).
+
+The bias cell's VBE diode stopped the fast corner at its first time point on its thermal node. It now
+has selft=0 with its 2.3 K rise set through dtemp.
+
+Runs that started from the DC operating point with the oscillator at rest stopped at 0.2 ns in the
+injector's VBIC model at tt, 11 GHz, while the same run from power-up went through. The lock, trim,
+lockrange and pull-in runs therefore start at power-up, which the fast bias now allows.
+
+Bias start-up
+-------------
+
+About 1 pF of L = 1 um gate area on IBIAS and PBIAS, charged by 100 uA, took 9 ns at slow. With
+L = 0.5 um and a 200 uA master every bias current is within 5 % of its final value 2 ns after the
+ramp at slow. VBB then sagged while the class-C base networks charged their coupling capacitors, so
+VBB now has 300 uA into 280 ohm and settles in 3.3 ns at slow (bias bench).
+
+Phase detector
+--------------
+
+The keep-alive current and its pMOS returns cost K_PD. Without them, on the same 3.6 kohm loads, the
+switches steered 29 uA at theta -90 degrees against 16 uA with them, and the offset from the switches'
+threshold mismatch no longer flows as a DC difference in the loads. The replica's own average still
+splits by the switches' duty-cycle mismatch, so the PD's offset sigma is 3.5 mV at tt.
+
+Forcing the replica's average to 250 to 350 uA with a saturated mirror widened its pulse (its fourth
+harmonic fell from 0.31 to 0.20 of the average) and V_pk fell by up to half. The mirror now sits at
+the edge of triode and the average settles near 205 uA. Dropping the loads' level from 0.98 to 0.80 V
+halved V_pk, because low drains starve the switches.
+
+The lag RC of wRC 0.67 put the null 17 to 33 degrees of output phase early, because the switches take
+part of each pulse late. It is now 0.42, so the two lag RCs no longer multiply to one, and at fast the
+null moves by -5.6 to -6.7 degrees from the typical one (pd-null at 2.5 and 2.75 GHz).
+
+The kit's 10 nm width sigma is 1 % of a 1 um wide resistor, so the loads are 4 um wide. At L = 0.13 um
+the switches' 2 nm length sigma set much of their offset; at 0.18 um it fell from 3.7 to 2.7 mV (12
+seeds) for 4 % of K_PD.
+
+The PD bench took the injector's in-phase point as its pulse at the OUTP crest. The oscillator's pair
+draws its current from OUTP at the trough, so that is the in-phase point, and the loop's null is where
+VDN - VDP falls through zero (the whole circuit tracks a code step in the right sense there). Both
+references were half a turn off, so the null error it printed was right. The bench now takes both
+from the trough and the falling null.
+
+Doubling the replica (Nx=2, twice the mirror) into half the load resistance put the PD output pole at
+631 MHz, against 344 MHz, but V_pk fell from 91 to 40 mV (pd-null and loop-ac at tt), so it was not
+kept.
+
+Tone phase-noise source
+-----------------------
+
+The tone's phase noise was a random walk sampled every 10 ps, which set a breakpoint every 10 ps and
+cost about a quarter of the time steps. It is now sampled every 100 ps with its sigma scaled by the
+square root of the ratio, which keeps the density of -140 dBc/Hz at 1 MHz.
+
+Trim trusted an unlocked code
+-----------------------------
+
+Far from lock VTEST sits near the OTA's balance point, which is near mid-rail, so an unlocked code
+could pass for the crossing. The trim now judges lock from the output first (drift under 5 degrees
+over the last 20 tone cycles), as a counter on the LO would, and reads VTEST only from a locked code.
+An unlocked code steps towards the frequency that the output shows.

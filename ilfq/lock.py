@@ -24,6 +24,7 @@ PROBE = "xdut.vctrl"
 
 SETTLE_FIRST = 50e-9
 SETTLE_LIMIT = 150e-9
+FAR_OFF = 0.02
 FINAL_CYCLES = 100
 
 INCLUDE_CELLS = re.compile(r"(?im)^\.include\s+['\"]?\S*cells/ilfq\.spice['\"]?\s*$")
@@ -249,7 +250,9 @@ def logger(path):
 def settle_runner(runner, vdd, f_inj):
     """run(code) for ilfq.trim: a closed-loop run at CODE from power-up, VCTRL started at a set value.
 
-    A run is 80 ns first and is made again to 150 ns only when VTEST has not settled, to save CPU time.
+    A run is 50 ns first and is made again to 150 ns only when VTEST has not settled, to save CPU time.
+    An unlocked code whose output is more than FAR_OFF from 4 x f_inj is not run longer: far from lock
+    the loop relaxes towards the OTA's balance point and does not pull in.
     It starts VCTRL from the last locked code's VCTRL, or from mid-rail. Each code's table is kept in
     run.records.
     """
@@ -260,13 +263,17 @@ def settle_runner(runner, vdd, f_inj):
             overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"], powerup=1)
             _, waves = runner.run(f"settle_code{code}_{tstop * 1e9:.0f}ns", overrides)
             run.records[code] = waves
+            drift, f_out = trim.judge(waves, f_inj)
+            if drift >= trim.LOCKED_DEG and abs(f_out / (4 * f_inj) - 1) > FAR_OFF:
+                runner.log(f"code {code}: not locked and {100 * (f_out / (4 * f_inj) - 1):+.1f} % off, "
+                           f"so not run longer")
+                break
             try:
                 trim.settled(waves["time"], waves["v(vtest)"], limit=SETTLE_LIMIT, blank=trim.START_BLANK)
             except trim.NotSettled as error:
                 runner.log(f"code {code}: {error}")
                 continue
             break
-        drift, _ = trim.judge(waves, f_inj)
         if drift < trim.LOCKED_DEG:
             state["vstart"] = end_average(waves, f"v({PROBE})", f_inj)
         return waves

@@ -26,7 +26,30 @@ def lockrange(corner, fout):
                   "--work", str(WORK / name)]
 
 
+def block(name, module, bench, corner, *options):
+    folder = WORK / f"{name}_{corner}"
+    return f"{name}_{corner}", [PYTHON, "-m", module, bench, "--corner", corner, "--work", str(folder), *options]
+
+
+def crossed(corner):
+    """Each block's shortest bench at one crossed corner."""
+    return [block("vco", "ilfq.blocks", "vco-tune", corner),
+            block("injector", "ilfq.injector", "drive", corner),
+            block("bias", "ilfq.injector", "bias", corner),
+            block("pd", "ilfq.loop_blocks", "pd-null", corner),
+            block("ota", "ilfq.loop_blocks", "ota-dc", corner),
+            block("path", "ilfq.loop_blocks", "loop-ac", corner)]
+
+
+def pd_null(corner, f_inj):
+    name = f"pd_null_{corner}_{f_inj / 1e9:g}ghz"
+    return name, [PYTHON, "-m", "ilfq.loop_blocks", "pd-null", "--corner", corner, "--finj", f"{f_inj:g}",
+                  "--work", str(WORK / name)]
+
+
 SWEEPS = {
+    "crossed_corners": lambda: [job for corner in ngspice.CROSSED for job in crossed(corner)],
+    "pd_null_corners": lambda: [pd_null(corner, f_inj) for corner in ("slow", "fast") for f_inj in (2.5e9, 3.0e9)],
     "trim_mismatch": lambda: [lock(corner, 10.0, seed) for corner in ("slow", "fast") for seed in range(1, 6)],
     "lockrange_fast": lambda: [lockrange("fast", fout) for fout in (10.0, 11.0, 12.0)],
     "lock_between": lambda: [lock("tt", fout) for fout in (10.5, 11.5)],

@@ -293,3 +293,16 @@ def test_the_command_exits_non_zero_when_ngspice_fails(tmp_path):
     assert done.returncode == 1
     assert "ngspice exited with 1" in done.stderr
     assert done.stdout == ""
+
+
+def test_an_unlocked_code_far_off_is_not_run_longer():
+    # VTEST still moving at 50 ns, but the output 3 % off: the trim steps on at once
+    runner = FakeRunner({7: 0.40}, tau=30e-9, offsets={7: 0.03 * 4 * 2.75e9})
+    lock.settle_runner(runner, 1.2, 2.75e9)(7)
+    assert [call["tstop"] for call in runner.calls] == [50e-9]
+
+
+def test_an_unlocked_code_near_lock_is_run_longer():
+    runner = FakeRunner({7: 0.40}, tau=30e-9, offsets={7: 0.01 * 4 * 2.75e9})
+    lock.settle_runner(runner, 1.2, 2.75e9)(7)
+    assert [call["tstop"] for call in runner.calls] == [50e-9, 150e-9]
