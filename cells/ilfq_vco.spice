@@ -10,10 +10,10 @@ xcoil outp vdd outn vss inductor3 w=8u s=3u d=120u nr_r=2
 xq1 outp outn tail vss npn13G2 Nx=4
 xq2 outn outp tail vss npn13G2 Nx=4
 
-* tail mirror, 1:17.5 from 200 uA, 3.5 mA; L=0.5u for output resistance, wide for 0.15 V headroom at slow;
-* the 200 uA reference charges the 0.9 pF of tail gate within the start-up time
+* tail mirror, 1:21 from 200 uA, 4.2 mA; L=0.5u for output resistance, wide for 0.15 V headroom at slow.
+* At 1:17.5 the whole circuit gave 276 mV of swing at slow, 10 GHz, against the 300 mV row
 xmd ivco ivco vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd=11u
-xmt tail ivco vss vss sg13_lv_nmos w=175u l=0.5u ng=35 as=34p ad=30p ps=189u pd=187u
+xmt tail ivco vss vss sg13_lv_nmos w=210u l=0.5u ng=42 as=40.8p ad=36p ps=227u pd=224u
 
 * varactors: inversion-mode nMOS, source and drain on VCTRL, gates AC-coupled from the tank, so the
 * frequency rises with VCTRL. The kit's svaricap is not used because its well diode stops ngspice above

@@ -9,8 +9,8 @@ from ilfq import bands, figures, lock, measure, trim
 
 FOUT_GHZ = 11.0
 SPANS = (0.015, 0.03)
-STEPS = 5
-CYCLES = 80
+STEPS = 4
+CYCLES = 70
 LOCKED_DEG = 5.0
 END_SPREAD_V = 2e-3
 PROBE = "xdut.vctrl"

@@ -106,7 +106,7 @@ def test_held_runs_hold_vctrl_and_judge_the_drift(offset, verdict):
     assert locked(2.7e9) is verdict
     overrides, extra = runner.calls[0]
     assert extra == ["vhold xdut.vctrl 0 dc 0.6125"]
-    assert overrides == dict(finj=2.7e9, code=7, tstop=pytest.approx(80 / 2.7e9), vstart=0.6125, powerup=1)
+    assert overrides == dict(finj=2.7e9, code=7, tstop=pytest.approx(70 / 2.7e9), vstart=0.6125, powerup=1)
 
 
 # --- failures ------------------------------------------------------------------------------------
