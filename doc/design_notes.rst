@@ -247,3 +247,38 @@ Far from lock VTEST sits near the OTA's balance point, which is near mid-rail, s
 could pass for the crossing. The trim now judges lock from the output first (drift under 5 degrees
 over the last 20 tone cycles), as a counter on the LO would, and reads VTEST only from a locked code.
 An unlocked code steps towards the frequency that the output shows.
+
+Pull-in from 4 %
+----------------
+
+The pull-in record (``make pull-in``, records/pull_in.txt, whole circuit, schematic) starts the loop
+at power-up with VCTRL where a tone-off sweep put the free-running frequency 4 % above or below
+4 f_inj, and reports the time until the drift over 20 tone cycles stays under 5 degrees. From 4 %
+below, every corner and band locks, within 25 to 53 ns. From 4 % above, slow locks (68 to 93 ns),
+but tt and fast do not lock within 210 ns. The crossed-PD runs at tt are in the same record.
+
+The asymmetry follows the OTA. Its DC gain is about 10, so an unlocked loop relaxes towards the OTA's
+balance point plus ten times the beat's average at the PD output (a few mV). The balance point is
+0.52 V at slow, 0.63 V at tt and 0.77 V at fast (ota-dc bench), while the lock point sits near 0.6 V.
+Where the balance point lies above the lock point, a start from above has to be pulled through it by
+the beat's average alone, and that average (about V_pk K / (2 df), 5 mV here) is too small against
+the offset and the 95 degrees of lag in the proportional path.
+
+The starts carry an error of their own. The tone-off sweep ramps VCTRL from 15 to 75 ns after
+power-up, while the varactor gate bias still creeps (18 mV over 60 ns at tt, about 0.8 % of frequency
+at Kvco 45 %/V). The injector's lock bench, which holds VCTRL for 20 ns, put code 11 at 0.598 V at
+10.14 GHz where the sweep read 10.0 GHz. So the recorded starts are 4 % from the sweep's curve, which
+can be 1 % or so from the settled one.
+
+Three attempts are recorded:
+
+#. The first cut pulled in from about 1 % (lock_typ deck at codes 4 to 6, design notes above).
+#. The reworked PD, filter and OTA (no keep-alive, 2.4 kohm loads, 100 ohm and 10 fF filter
+   sections, a 60/0.2 um pair at 800 uA, R_Z 70 ohm, C_L 60 pF) with the MOS varactors: the record
+   above, and the budget at tt (records/budget_tt.txt).
+#. Twice the replica current into half the load: the PD output pole rose from 344 to 631 MHz, but
+   V_pk fell from 91 to 40 mV (pd-null and loop-ac at tt, development runs, not kept).
+
+What is left to do is an OTA whose balance point tracks mid-rail and whose gain is counted honestly
+(a cascode would add a pole in the proportional path), the PD output pole above the beat (the OTA's
+input pair is most of its 195 fF), and the offset (PD 3.5 mV and OTA 2.8 mV sigma at tt).

@@ -3,8 +3,11 @@ Design review
 
 The plan was checked before design work by reading and arithmetic. The table keeps each fault found,
 with its failing case, severity, the fix, and the test or run that covers it. DR1 to DR8 come from the
-first review and R2-1 to R2-3 from a second one. "Covered" means the named run exists and was run.
-Each status says where the covering work is still to come.
+first review, R2-1 to R2-3 from a second one, R3-1 to R3-5 from the review of the revised plan, and
+RV1 to RV9 from the review of the first cut's measured figures. "Covered" means the named run exists
+and was run. Each status says where the covering work is still to come. Every figure is schematic
+simulation; "lock bench" means ``python3 -m ilfq.lock --corner C --fout-ghz F`` run by hand on the
+present cells, and "CI" the sign-off run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -22,83 +25,192 @@ Each status says where the covering work is still to come.
      - Injector collector fed from VDD through rppd and coupled to OUTP through cap_cmim, with a
        matching rppd and cmim on OUTN.
      - Built. hbt_vce row (lock bench, every corner) and vce_inj_v printed by the lock, lock_typ and
-       startup benches. At tt, 11 GHz, the largest VCE is the injector's, 1.35 V with the tone on
-       (lock_typ) and 1.36 V with it absent (startup). Slow and fast not run yet.
+       startup benches. The largest VCE is the injector's: 1.27 V at fast with the tone on (lock bench,
+       fast, 10 to 12 GHz) and 1.26 V with it absent (startup deck, fast).
    * - DR2
      - serious
      - At a 0.85 % lock range the injector's 3rd and 5th harmonic sidebands alone reach -29.4 dBc,
        and the spur terms add as magnitudes.
      - Lock range 0.25 to 0.35 %, with the injector's average current set from IBIAS by a bypassed
        mirror in its emitter.
-     - Built (600 uA average, 24 x IINJ). Spur rows run. The lock range is not measured yet, because
-       the lockrange bench is new. At tt the injector saturates near its in-phase point (see the
-       design notes), so I4 and the lock range are below target. Open.
+     - Built (about 340 uA average, 13 x IINJ). f_L with the control held is 0.27 to 0.39 %
+       (injector lock bench, tt and slow), below the 0.30 % floor at 12 GHz. Spur -32 to -36 dBc in
+       the lock bench at every corner: the -30 dBc row is met, the -36 dBc stretch is not. The
+       injector's 3rd-harmonic current is about 1.5 x I4, so the spur sits near 5 x f_L rather than
+       the plan's 4 x. Lockrange at fast is a make target (make sweeps), not run yet.
    * - DR3
      - serious
      - Slow, 10 GHz: with the crossover tied to the lock range, pull-in from 4 % takes 279 to 559 ns.
      - Crossover set by the proportional path near 130 MHz, integral zero near a quarter of it, LPF
        poles at 600 MHz or above.
-     - Partly built: R_Z of 300 ohm and 24 pF, against the 1.0 pF that the varactor wells put on
-       VCTRL, and an OTA of 4.3 mS. The model's pull_in and ftl_stability rows come with the model.
-       Open: at tt the loop pulls in from about 1 % but not from 2 % (lock_typ deck at codes 4 to 6,
-       development runs).
+     - Partly built: R_Z 70 ohm and C_L 60 pF with an OTA of 5.2 mS. The model's rows come with the
+       model. On transistors (records/pull_in.txt) every start from 4 % below locks within 25 to
+       53 ns, but from 4 % above only slow locks. Open, and listed (pull_in_range).
    * - DR4
      - serious
      - The beat's average at the PD during pull-in is a few mV, comparable with PD and OTA offset, so
        the loop can run to the wrong rail.
      - K_PD of at least 80 mV/rad. PD and OTA devices sized from the kit's mismatch.
-     - K_PD is 51 mV/rad in the PD block bench at tt (make pd-null), below the 80 mV/rad target,
-       because the switches' source node returns part of each pulse to the wrong side. The OTA pair is
-       40/0.35 um and the PD's pMOS sources 32/1 um. lock_mismatch and spur_mismatch run 5 samples:
-       2 of 5 lock at tt. The pull-in run with 4 sigma offset comes with the model. Open.
+     - K_PD is 101 mV/rad at tt (pd-null, with the 0.95 V switch gate bias). Offset 20 mV at 4 sigma
+       from 30 seeds (loop-offset), against 2 mV. lock_mismatch and spur_mismatch: 5 of 5 samples lock
+       at tt (0.17 degrees at most). Trim under mismatch at slow and fast not run yet. Open.
    * - DR5
      - serious
      - Fixed 80 ns trim runs end before the loop settles, and nine lock points exceed the CPU budget.
      - Trim reads VTEST once settled (under 2 mV over 5 ns, at most 150 ns). Per-bench CPU budgets.
-     - Built (ilfq/trim.py, tested). Bench CPU times are recorded in the README from the CI run.
+     - Built (ilfq/trim.py, tested). Settle runs are 50 ns, run again to 150 ns only when VTEST has
+       not settled and the code is locked or within 2 % of lock. Lock bench: 4.7 to 5.0 CPU-minutes a
+       point at tt and slow, up to 8.7 at fast where the trim walks two or three codes. Bench CPU times
+       are in the README from the CI run.
    * - DR6
      - minor
      - One lag RC moves the PD null by up to 24 degrees of output phase over band and corners.
      - Lag RCs of the same device types in both paths.
-     - Built, with an npn13G2 replica of the injector. The replica's wRC is 0.57 rather than 0.67, to
-       make up for the steering delay. PD block bench at tt, 11 GHz (make pd-null): the null sits
-       -3.1 degrees of output phase from the injector's in-phase point. Slow and fast at 2.5 and
-       3.0 GHz not run yet.
+     - Built, with an npn13G2 replica of the injector. The replica's wRC is 0.42 against the
+       injector's 1.56, because the switches take part of each pulse late. pd-null: null 5.7 degrees
+       from the injector's in-phase point at tt; at fast it moves -6.7 degrees (2.75 GHz) and -5.6
+       (2.5 GHz) from the typical one, outside the +-5 degree target; slow within it (development
+       runs of the loop benches). The recorded sweep at slow and fast is a make target, not run yet.
    * - DR7
      - minor
      - Half a code step off mid-rail, a 4 % offset on the far side needs 5.25 % of tuning.
      - Varactor tuning of at least +-5.5 % within the OTA's output range.
-     - VCO tuning bench at tt (make vco-tune), code 7: -4.2 % and +2.7 % about mid-rail for VCTRL
-       from 20 to 80 % of VDD. From 0.1 to 1.1 V it reached -5.7 % and +3.3 % (development run). Not
-       met on the upper side. Open.
+     - Met on the VCO bench at the 10 GHz code: -6.6/+7.6 % at tt, -7.3/+6.0 % at slow and
+       -6.2/+8.9 % at fast for VCTRL from 20 to 80 % of VDD. Kvco at mid-rail is 45 to 61 %/V.
    * - DR8
      - minor
      - A binary bank over 9.4 to 12.8 GHz has a 2.8 % step at the top code.
      - Step of at most 2.9 % with 1.5 steps of overlap.
-     - VCO tuning bench at tt (make vco-tune): 2.2 % from code 0 to code 1. vctrl_trimmed row at
-       12 GHz, every corner.
+     - VCO bench: 2.67 % at the top code at tt (2.88 slow, 2.37 fast), overlap 4.6 to 6.3 steps at
+       code 11. vctrl_trimmed at 12 GHz, every corner (lock bench: 49 to 51 %).
    * - R2-1
      - serious
      - At 12 GHz and 4 % offset (a 480 MHz beat), filter poles, sampling delay and the integral path
        lag about 110 degrees, and the proportional path then opposes the injection's pull.
      - Limit total loop lag at the beat to about 60 degrees (poles near 2 GHz).
-     - Held on transistors at tt even at 1 to 2 %. The first filter drove VCTRL away from lock during
-       the beat. With its lag cut, the loop pulls in from about 1 % (code 5) but not from about 2 %
-       (codes 4 and 6), because a proportional path limited by the varactors' 1 pF gives too little FM
-       at the beat. The trim then reads an unlocked neighbour near mid-rail. Open, and listed.
+     - See R3-1: the filter's poles are now near 6.6 GHz, but the PD output pole (344 MHz) leaves 95
+       degrees of lag at 10 GHz. Open, and listed (pull_in_range).
    * - R2-2
      - serious
      - A tone between trim points, such as 2.625 GHz, needs 5.6 to 5.9 % of tuning from either
        neighbouring code.
      - Bands with defined edges and trim centres, narrow enough for one code each.
-     - Held for the plan, by reading. The trim works at any tone in range, but the band table holds
-       only three centres. Band edges and lock runs at the edges are not built yet. Listed.
+     - Held for the plan, by reading. The trim works at any tone in range, and the band table holds
+       three centres. Trim and lock at 10.5 and 11.5 GHz are a make target (make sweeps), not run yet.
+       Band edges are not built. Listed (band_edges).
    * - R2-3
      - serious
      - With the tone absent, the injector carries no current, and its collector crests near
        1.26 + 0.30 V with the emitter near VSS.
      - Keep the injector's emitter up with the tone off, or lower its collector's swing.
-     - Held at tt in the start-up bench (tone off): the injector's VCE reaches 1.36 V, under the 1.5 V
-       limit but over the 1.35 V budget, with its emitter near 0.06 V. The start-up bench prints
-       vce_max_v, held by the project's row hbt_vce_tone_off. At fast, the start-up run stops with an
-       ngspice time step failure during the supply ramp, so the case is not measured there. Open.
+     - Built. Startup deck (tone absent): the injector's VCE is 1.26 V at fast, 1.26 V at tt and
+       1.33 V at slow, under the 1.35 V budget. Its emitter stays up with the tone absent (base
+       pulled up by a third of VDD - VBB). Row hbt_vce_tone_off.
+   * - R3-1
+     - serious
+     - 12 GHz, slow, 4 % beat: sampling, two 600 MHz filter poles and R_Z against 1 pF lag 138 degrees,
+       so K_P cos(phi) is negative and the loop does not pull in.
+     - Every pole of the chain at or above about 3 GHz, phi at the 4 % beat at most 65 degrees at
+       10 GHz and 76 at 12 GHz, R_Z near 70 ohm.
+     - Built in part. The filter sections are 100 ohm and 10 fF (poles near 6.6 GHz with the OTA's
+       input) and R_Z is 70 ohm, but the PD output pole is 344 MHz (2.4 kohm loads against about
+       195 fF, most of it the OTA's input pair), so phi with sampling is 95 degrees at 10 GHz and
+       101 at 12 GHz at tt (loop-ac bench). Open, and listed (pull_in_range).
+   * - R3-2
+     - serious
+     - A five-transistor OTA's gain is 12 to 18, and far from lock VTEST sits 12 to 120 mV from the
+       OTA's balance point near mid-rail.
+     - A counted as 18; the trim confirms lock from the output and steps towards the output's
+       frequency when unlocked.
+     - Trim built and tested (tests/test_trim.py, an unlocked code that reads 0.601 V at mid-rail).
+       The OTA's simulated gain is 9 to 12 (ota-dc bench) and its balance point moves from 0.52 V at
+       slow to 0.77 V at fast. At fast the trim walks two codes up from the table before a code
+       locks (lock bench, fast, 11 GHz). The budget counts A as 18 and also prints the pull-in with
+       the simulated gain (records/budget_tt.txt).
+   * - R3-3
+     - serious
+     - With one varactor and a fixed R_Z, Kvco scales as f^2 and K_P as f^3, so 10 GHz is weakest for
+       pull-in and 12 GHz for margin.
+     - Every budget worked at 10 and 12 GHz.
+     - The budget prints both bands (records/budget_tt.txt). The pull-in record runs 10, 11 and
+       12 GHz (records/pull_in.txt). The model's rows come with the model. The MOS varactors give
+       Kvco of 45 to 61 %/V at mid-rail (VCO bench), four to five times the plan's, so K_P is
+       large and the offset's cost with it.
+   * - R3-4
+     - serious
+     - The keep-alive current turns the switches' threshold mismatch into 29 mV sigma at the PD
+       output.
+     - V_os at most 2 mV at 4 sigma; no DC current whose split depends on the switches' mismatch in
+       the loads.
+     - Keep-alive removed. The replica's own average still splits by the switches' duty-cycle
+       mismatch: 5.0 mV sigma in all at tt (PD 3.5, OTA 2.8), 20 mV at 4 sigma, from 30 seeds
+       (loop-offset bench). Not met by about ten times. lock_mismatch and spur_mismatch hold (5 of 5,
+       0.17 degrees at most, signoff sim lock_typ at tt). Open, and listed (pull_in_range).
+   * - R3-5
+     - serious
+     - Tone absent at fast: the injector's collector crests at VDD plus the coupled swing, up to
+       1.56 V.
+     - Base bias keeps the emitter mirror in saturation with the tone absent.
+     - Built. Startup deck at fast (tone absent): largest VCE 1.26 V, the injector's (signoff sim
+       startup --corner fast). Injector bench at fast with the tank driven at 0.3 V: 1.08 V with the
+       tone and 1.12 V without. The average current still falls by 8 to 10 % with the tone absent.
+   * - RV1
+     - serious
+     - The proportional path lags 80 to 90 degrees at a 2 % beat, A is 16 and K_PD 51 mV/rad, so
+       the loop pulls in from about 1 % only.
+     - Pull-in budget from block runs, then the loop redesigned to it.
+     - Budget built (``make budget``). At tt the path still lags 95 degrees at the 4 % beat and the
+       offset is 20 mV at 4 sigma. On transistors at tt, 11 GHz the loop did not pull in from +4 %
+       within 210 ns (development run before the record); the record is records/pull_in.txt. Three
+       attempts are recorded in the design notes and records. Open, and listed (pull_in_range).
+   * - RV2
+     - serious
+     - The kit's svaricap stops every run above about 52 C, so nothing runs at fast.
+     - Varactors from kit MOS transistors, at least +-5.5 % at 10 GHz over 20 to 80 % of VDD.
+     - Built: inversion-mode nMOS with source and drain on VCTRL. VCO bench, 10 GHz code: -6.6/+7.6 %
+       at tt, -7.3/+6.0 % at slow, -6.2/+8.9 % at fast; 704 fF on VCTRL at tt. The whole circuit runs
+       at fast (startup deck, lock bench).
+   * - RV3
+     - serious
+     - The injector saturates at its in-phase point and its fourth harmonic falls from 300 to
+       40 uA; with the tone absent its VCE reaches 1.38 V.
+     - VCE at least 0.5 V at the pulse peak at slow, at most 1.35 V at fast; f_L 0.30 to 0.40 %.
+     - Built. Injector bench: 0.56 V at the pulse peak at slow. f_L with the control held is 0.27
+       to 0.39 % (injector lock bench, tt and slow, 10 to 12 GHz), below 0.30 % at 12 GHz.
+   * - RV4
+     - serious
+     - 2 of 5 mismatch samples lock; offset about 29 mV sigma at the PD output.
+     - V_os at most 2 mV at 4 sigma.
+     - See R3-4: 20 mV at 4 sigma, not met; 5 of 5 samples lock in lock_typ.
+   * - RV5
+     - serious
+     - Bias takes about 20 ns, and start-up misses 10 ns at code 15.
+     - Every bias current within 5 % 5 ns after the ramp, at slow.
+     - Built. Bias bench at slow: 1.9 to 2.1 ns for the currents, 3.3 ns for VBB. Startup deck at
+       fast: 3.7 and 4.7 ns at codes 0 and 15; tt and slow in CI.
+   * - RV6
+     - serious
+     - The lock bench's final run started from power-up with the first cut's slow bias.
+     - Final run starts VCTRL at the trimmed value with the output phase free.
+     - Built: the final run starts at power-up (bias up within 3 ns) with VCTRL at the trimmed code's
+       settled value, never from an earlier run's locked state. Lock bench, tt: 0.16 to 0.71 degrees
+       at 10, 11 and 12 GHz.
+   * - RV7
+     - serious
+     - The lockrange bench stopped before it printed a figure.
+     - Print the lock range with the control held.
+     - Built: one longer settle run when the loop still creeps, and the centre tone checked with the
+       control held before the edges are searched (tests/test_lockrange.py). Printed in CI.
+   * - RV8
+     - serious
+     - Far from lock VTEST sits near the OTA's balance point and can look like a mid-rail crossing.
+     - The trim confirms lock from the output and steps towards the output's frequency.
+     - Built and tested (tests/test_trim.py). Lock bench at fast, 11 GHz: codes 6 and 7 read as not
+       locked at +7.7 and +5.6 %, and code 8 locks.
+   * - RV9
+     - serious
+     - Class-C HBTs stop the simulation (the replica's VBIC at slow, 12 GHz, 61 ns).
+     - Mend at the device.
+     - Built: selft=0 with the worked-out rise through dtemp on the injector, the replica and the bias
+       diode, and the switches' gate bias raised so the replica no longer saturates at slow. The lock
+       bench at slow, 10, 11 and 12 GHz, ran through.

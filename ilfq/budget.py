@@ -70,7 +70,7 @@ def kvco_at(control, frequency, f_target, span=0.02):
 
 def corner_runs(corner, work, log):
     """Every block run of the budget at one corner, and the budget at 10 and 12 GHz."""
-    from ilfq import lock, lockrange, loop_blocks, pullin
+    from ilfq import injector, lock, loop_blocks, pullin
 
     work = Path(work) / corner
     found = {}
@@ -85,9 +85,17 @@ def corner_runs(corner, work, log):
         code = bands.start_code(fout, bands.read_bands())
         control, frequency = pullin.tuning(runner, code, setup)
         kvco = kvco_at(control, frequency, fout * 1e9)
-        ranged = lockrange.lockrange(lock.standalone(corner, fout, work / f"{fout:g}ghz_range", "budget"), log)
+        # The lock range comes from the injector's lock bench, whose tone starts on the free-running
+        # frequency and sweeps to the test tone, because the lockrange bench's held runs start with the
+        # varactor gate bias still creeping after power-up
+        try:
+            vctrl = measure.control_for(fout * 1e9, control, frequency)
+            f_lock = injector.lockrange(corner, work / f"{fout:g}ghz_range", code, vctrl, log=log)["range_pct"]
+        except (ngspice.SimulationError, measure.MeasureError) as error:
+            log(f"{corner} {fout:g} GHz: lock range not measured: {error}")
+            f_lock = 0.0
         beat = f"{PULL_IN_OFFSET * fout * 1e3:.0f}mhz"
-        arguments = (fout * 1e9, kvco, found["vpk_mv"] / 1e3, ranged["range_pct"] / 100 * fout * 1e9,
+        arguments = (fout * 1e9, kvco, found["vpk_mv"] / 1e3, f_lock / 100 * fout * 1e9,
                      found[f"gain_{beat}"], -found[f"lag_{beat}_deg"], found["gm_ms"] / 1e3,
                      found["c_loop_pf"] * 1e-12, found["vos_4sigma_mv"] / 1e3)
         point = budget_point(*arguments)
@@ -103,7 +111,8 @@ BLOCK_FIGURES = [("vpk_mv", "V_pk (mV)"), ("kpd_mv_per_rad", "K_PD (mV/rad)"), (
                  ("pd_node_pole_mhz", "PD output pole (MHz)"), ("gain_400mhz", "path gain at 400 MHz"),
                  ("lag_400mhz_deg", "path lag at 400 MHz (deg)"), ("gain_480mhz", "path gain at 480 MHz"),
                  ("lag_480mhz_deg", "path lag at 480 MHz (deg)")]
-BAND_FIGURES = [("code", "band code"), ("kvco_pct_per_v", "Kvco at 4 f_inj (%/V)"), ("f_lock_pct", "f_L, control held (%)"),
+BAND_FIGURES = [("code", "band code"), ("kvco_pct_per_v", "Kvco at 4 f_inj (%/V)"),
+                ("f_lock_pct", "f_L, control held (%; 0 where not measured, see the log)"),
                 ("k_p_pct", "K_P (%)"), ("lag_deg", "lag phi with sampling (deg)"), ("k_pct", "K = f_L + K_P cos phi (%)"),
                 ("offset_cost_pct", "offset cost at 4 sigma (%)"), ("pull_in_pct", "predicted pull-in (%)"),
                 ("pull_in_ns", "predicted time from 4 % (ns)"),
@@ -138,7 +147,11 @@ def main(argv=None):
     log_path = Path(options.work) / "budget.log"
     log_path.parent.mkdir(parents=True, exist_ok=True)
 
+    notes = []
+
     def log(line):
+        if "not measured" in line:
+            notes.append(line)
         with open(log_path, "a") as file:
             file.write(line + "\n")
     try:
@@ -148,7 +161,9 @@ def main(argv=None):
         print(f"budget: {error}", file=sys.stderr)
         return 1
     text = (f"A counted as {OTA_GAIN_COUNTED:g}, offset at {OFFSET_SIGMAS:g} sigma of 30 samples, "
-            f"pull-in from {100 * PULL_IN_OFFSET:g} %; schematic block runs, f_L and Kvco from whole-circuit runs\n\n"
+            f"pull-in from {100 * PULL_IN_OFFSET:g} %; schematic block runs, f_L and Kvco from whole-circuit runs\n"
+            + "".join(f"{line}\n" for line in notes)
+            + "\n"
             + table(results))
     if options.record:
         command = "python3 -m ilfq.budget " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
