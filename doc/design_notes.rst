@@ -223,11 +223,24 @@ The kit's 10 nm width sigma is 1 % of a 1 um wide resistor, so the loads are 4 u
 the switches' 2 nm length sigma set much of their offset; at 0.18 um it fell from 3.7 to 2.7 mV (12
 seeds) for 4 % of K_PD.
 
-The PD bench took the injector's in-phase point as its pulse at the OUTP crest. The oscillator's pair
-draws its current from OUTP at the trough, so that is the in-phase point, and the loop's null is where
-VDN - VDP falls through zero (the whole circuit tracks a code step in the right sense there). Both
-references were half a turn off, so the null error it printed was right. The bench now takes both
-from the trough and the falling null.
+Loop held the output at the injection's anti-phase point
+--------------------------------------------------------
+
+The PD bench took the injector's in-phase point as its pulse at the OUTP crest, and the loop's null as
+the one where VDN - VDP rises through zero. The oscillator's pair draws its current from OUTP at the
+trough, so the trough is the in-phase point. The PD was tuned against the crest, and the top level
+wired the OTA so that the rising null was the stable one, so the loop held the output half a turn
+from the injection's in-phase point. It locked all the same, because with Kvco near 50 %/V and K_PD
+near 100 mV/rad the loop phase-locks on its own, and it tracked band code steps in the right sense
+as any phase-locked loop does. The injection then subtracted from the oscillator's current.
+
+The planted crossed-PD fault showed it. With the outputs crossed, lock_typ at tt gave 499 mV of swing
+and -42 dBc of spur against 386 mV and -32 dBc, and the locked output phase of the two wirings was
+159.7 and 338.5 degrees, half a turn apart, in the PD bench's theta. The bench puts the injector's
+in-phase point (OUTP trough) at -29.7 degrees and the falling null at -24 degrees, so the crossed
+wiring was the right one. The bench now takes the injector against the trough and the falling null,
+and the top level takes VDN's path on the OTA's non-inverting input. The crossed-PD fault is now the
+old wiring.
 
 Doubling the replica (Nx=2, twice the mirror) into half the load resistance put the PD output pole at
 631 MHz, against 344 MHz, but V_pk fell from 91 to 40 mV (pd-null and loop-ac at tt), so it was not
@@ -282,3 +295,55 @@ Three attempts are recorded:
 What is left to do is an OTA whose balance point tracks mid-rail and whose gain is counted honestly
 (a cascode would add a pole in the proportional path), the PD output pole above the beat (the OTA's
 input pair is most of its 195 fF), and the offset (PD 3.5 mV and OTA 2.8 mV sigma at tt).
+
+Pull-in budget
+--------------
+
+``make budget`` runs the block benches and prints the architecture's pull-in estimate. The reworked
+design's figures at tt (``python3 -m ilfq.budget --corners tt``, records/budget_tt.txt, schematic)
+stand beside the first cut's, which come from the first cut's own runs where there were any:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - First cut, tt
+     - Reworked, tt
+   * - V_pk (pd-null)
+     - 49.5 mV
+     - 90.7 mV
+   * - K_PD
+     - 51.2 mV/rad
+     - 101.3 mV/rad
+   * - Offset at the PD output, 4 sigma of 30 seeds
+     - not measured (29 mV sigma estimated by arithmetic)
+     - 18.4 mV (mean 2.5 mV)
+   * - OTA gm, simulated DC gain
+     - 4.3 mS, about 16
+     - 5.2 mS, 10.1
+   * - R_Z, C_L
+     - 300 ohm, 24 pF
+     - 70 ohm, 60 pF
+   * - Path lag at the 4 % beat with sampling, 10 / 12 GHz
+     - not measured (80 to 90 degrees at a 2 % beat by reading)
+     - 95 / 101 degrees
+   * - Kvco at 4 f_inj
+     - 8.1 %/V (11 GHz, tone-off sweep)
+     - 41 %/V at 10 GHz, 54 %/V at 12 GHz
+   * - f_L with the control held
+     - not measured (the lockrange bench stopped)
+     - not measured (the centre tone did not lock with the control held)
+   * - K = f_L + K_P cos(phi), 10 / 12 GHz
+     - not computed
+     - -0.07 / -0.19 % (f_L taken as zero)
+   * - Predicted pull-in
+     - about 1 % on transistors
+     - 0 % (K negative, offset cost 14 to 18 %)
+
+The budget predicts no pull-in, yet on transistors every start from 4 % below locks, and so do both
+crossed-PD starts at tt, 10 GHz (94 and 28 ns, records/pull_in.txt). The budget's model is the
+injection's beat average driving an integrator. With Kvco near 50 %/V and K_PD near 100 mV/rad the
+tracking loop is a phase-locked loop in its own right, which acquires at whichever null its polarity
+makes stable, so the budget does not describe what the transistors do, and the crossed runs do not
+isolate the loop's share. The model of the next stage has to include that phase lock.

@@ -74,10 +74,10 @@ def pd_null(corner, work, step=15, f_inj=F_INJ):
     for theta, v, a, _ in rows:
         print(f"theta {theta:+5.0f} deg  VDN-VDP {v * 1e3:+7.2f} mV  injector pulse against V(OUTP) {a:+7.1f} deg")
 
-    # The loop settles where VDN-VDP falls through zero, the way its OTA is wired: the whole circuit
-    # then tracks a band code step in the right sense. The injector's phase falls as theta rises, so its
-    # wrap from -180 to +180 is a rise and is passed over. The first point is repeated one turn on, so a
-    # null near +-180 degrees is found too.
+    # The loop settles where VDN-VDP falls through zero, the way the top level wires the OTA: the whole
+    # circuit locks there (lock_typ at tt, 11 GHz), next to the injector's in-phase point. The injector's
+    # phase falls as theta rises, so its wrap from -180 to +180 is a rise and is passed over. The first
+    # point is repeated one turn on, so a null near +-180 degrees is found too.
     closed = numpy.append(x, x[0] + 360)
     null = (zero_crossing(closed, numpy.append(vd, vd[0]), rising=False) + 180) % 360 - 180
     in_phase = (zero_crossing(closed, numpy.append(angle, angle[0]), rising=False) + 180) % 360 - 180
