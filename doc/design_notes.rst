@@ -266,16 +266,18 @@ Pull-in from 4 %
 
 The pull-in record (``make pull-in``, records/pull_in.txt, whole circuit, schematic) starts the loop
 at power-up with VCTRL where a tone-off sweep put the free-running frequency 4 % above or below
-4 f_inj, and reports the time until the drift over 20 tone cycles stays under 5 degrees. From 4 %
-below, every corner and band locks, within 25 to 53 ns. From 4 % above, slow locks (68 to 93 ns),
-but tt and fast do not lock within 210 ns. The crossed-PD runs at tt are in the same record.
+4 f_inj, and reports the time until the drift over 20 tone cycles stays under 5 degrees. With the loop's
+polarity set right, tt locks from both sides at 10, 11 and 12 GHz (24 to 117 ns), and so does slow
+(33 to 60 ns). At fast, only 10 GHz from below locks (32 ns); from above at every band and from
+below at 11 and 12 GHz it does not lock within 210 ns. With the PD outputs crossed (the old wiring) at
+tt, the starts from below lock (25 to 36 ns) but none from above does, so the loop's polarity is what
+lets tt pull in from above.
 
-The asymmetry follows the OTA. Its DC gain is about 10, so an unlocked loop relaxes towards the OTA's
-balance point plus ten times the beat's average at the PD output (a few mV). The balance point is
-0.52 V at slow, 0.63 V at tt and 0.77 V at fast (ota-dc bench), while the lock point sits near 0.6 V.
-Where the balance point lies above the lock point, a start from above has to be pulled through it by
-the beat's average alone, and that average (about V_pk K / (2 df), 5 mV here) is too small against
-the offset and the 95 degrees of lag in the proportional path.
+What is left at fast follows the OTA. Its DC gain is about 10, so an unlocked loop relaxes towards
+the OTA's balance point plus ten times the beat's average at the PD output (a few mV). The balance
+point is 0.52 V at slow, 0.63 V at tt and 0.77 V at fast (ota-dc bench), while the lock point sits
+near 0.6 V, so at fast the loop has to be pulled well below its balance point by the beat's average
+alone.
 
 The starts carry an error of their own. The tone-off sweep ramps VCTRL from 15 to 75 ns after
 power-up, while the varactor gate bias still creeps (18 mV over 60 ns at tt, about 0.8 % of frequency
@@ -287,14 +289,17 @@ Three attempts are recorded:
 
 #. The first cut pulled in from about 1 % (lock_typ deck at codes 4 to 6, design notes above).
 #. The reworked PD, filter and OTA (no keep-alive, 2.4 kohm loads, 100 ohm and 10 fF filter
-   sections, a 60/0.2 um pair at 800 uA, R_Z 70 ohm, C_L 60 pF) with the MOS varactors: the record
-   above, and the budget at tt (records/budget_tt.txt).
+   sections, a 60/0.2 um pair at 800 uA, R_Z 70 ohm, C_L 60 pF) with the MOS varactors, first with
+   the loop's polarity wrong: at tt, 11 GHz it did not lock from +4 % within 210 ns (development run),
+   and the budget at tt (records/budget_tt.txt) predicts no pull-in. With the polarity set right it
+   is the record above.
 #. Twice the replica current into half the load: the PD output pole rose from 344 to 631 MHz, but
    V_pk fell from 91 to 40 mV (pd-null and loop-ac at tt, development runs, not kept).
 
 What is left to do is an OTA whose balance point tracks mid-rail and whose gain is counted honestly
 (a cascode would add a pole in the proportional path), the PD output pole above the beat (the OTA's
-input pair is most of its 195 fF), and the offset (PD 3.5 mV and OTA 2.8 mV sigma at tt).
+input pair is most of its 195 fF), the offset (PD 3.5 mV and OTA 2.8 mV sigma at tt), and a varactor
+gate bias that settles after power-up.
 
 Pull-in budget
 --------------
@@ -341,9 +346,9 @@ stand beside the first cut's, which come from the first cut's own runs where the
      - about 1 % on transistors
      - 0 % (K negative, offset cost 14 to 18 %)
 
-The budget predicts no pull-in, yet on transistors every start from 4 % below locks, and so do both
-crossed-PD starts at tt, 10 GHz (94 and 28 ns, records/pull_in.txt). The budget's model is the
-injection's beat average driving an integrator. With Kvco near 50 %/V and K_PD near 100 mV/rad the
-tracking loop is a phase-locked loop in its own right, which acquires at whichever null its polarity
-makes stable, so the budget does not describe what the transistors do, and the crossed runs do not
-isolate the loop's share. The model of the next stage has to include that phase lock.
+The budget predicts no pull-in, yet on transistors the loop pulls in from 4 % at tt and slow. The
+budget's model is the injection's beat average driving an integrator. With Kvco near 50 %/V and K_PD
+near 100 mV/rad the tracking loop is a phase-locked loop in its own right, which acquires at whichever
+null its polarity makes stable (the old wiring locked too, at the injection's anti-phase point), so the
+budget does not describe what the transistors do. The model of the next stage has to include that
+phase lock. The budget was run at tt only; slow and fast are listed as not run.

@@ -44,8 +44,9 @@ present cells, and "CI" the sign-off run on a clean clone.
      - Crossover set by the proportional path near 130 MHz, integral zero near a quarter of it, LPF
        poles at 600 MHz or above.
      - Partly built: R_Z 70 ohm and C_L 60 pF with an OTA of 5.2 mS. The model's rows come with the
-       model. On transistors (records/pull_in.txt) every start from 4 % below locks within 25 to
-       53 ns, but from 4 % above only slow locks. Open, and listed (pull_in_range).
+       model. On transistors (records/pull_in.txt) tt and slow lock from 4 % either side at 10, 11 and
+       12 GHz (24 to 117 ns); at fast several starts do not lock within 210 ns. Open, and listed
+       (pull_in_range).
    * - DR4
      - serious
      - The beat's average at the PD during pull-in is a few mV, comparable with PD and OTA offset, so
@@ -159,10 +160,11 @@ present cells, and "CI" the sign-off run on a clean clone.
      - The proportional path lags 80 to 90 degrees at a 2 % beat, A is 16 and K_PD 51 mV/rad, so
        the loop pulls in from about 1 % only.
      - Pull-in budget from block runs, then the loop redesigned to it.
-     - Budget built (``make budget``). At tt the path still lags 95 degrees at the 4 % beat and the
-       offset is 20 mV at 4 sigma. On transistors at tt, 11 GHz the loop did not pull in from +4 %
-       within 210 ns (development run before the record); the record is records/pull_in.txt. Three
-       attempts are recorded in the design notes and records. Open, and listed (pull_in_range).
+     - Budget built (``make budget``, run at tt only). At tt the path still lags 95 degrees at the
+       4 % beat and the offset is 20 mV at 4 sigma, so the budget predicts no pull-in. On transistors
+       (records/pull_in.txt), once the loop's polarity was set right, tt and slow pull in from 4 %
+       either side at every band (24 to 117 ns) and fast does not at every start. Three attempts are
+       in the design notes. Open, and listed (pull_in_range).
    * - RV2
      - serious
      - The kit's svaricap stops every run above about 52 C, so nothing runs at fast.

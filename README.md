@@ -46,8 +46,10 @@ Three figures per cell are 10 / 11 / 12 GHz. Not met or not built, each in `sign
 reason: lock_drift at slow, 12 GHz; the model's rows (pull_in, phase_noise, ftl_stability,
 model_agreement), because the model is not built; the lock range with the control held, because the
 lockrange bench stops at its centre check; and both planted circuit faults, which lock_typical does not
-catch. Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt`, and the
-pull-in budget in `records/budget_tt.txt`. The design notes in `doc/design_notes.rst` explain both.
+catch. Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt`: tt and slow
+lock from either side at 10, 11 and 12 GHz within 24 to 117 ns, while fast locks only from below at
+10 GHz. The pull-in budget at tt is in `records/budget_tt.txt`. The design notes in
+`doc/design_notes.rst` explain both.
 
 ## Set-up and use
 
