@@ -141,7 +141,11 @@ def drive_point(corner, work, f_inj, amp, theta, tone):
 
 
 def drive(corner, work, f_out, amp, log=None):
-    """Injected I4 at the in-phase point, found in two steps from the tone-off tank current."""
+    """Injected I4 at the in-phase point.
+
+    The tank's own current through the injector's branch (coupling cap, feed, device capacitance) is
+    read from a tone-off run, scaled to each tone-on run's tank phasor and taken off.
+    """
     log = log or say
     f_inj = f_out / 4
     vdd = ngspice.CORNERS[corner]["vdd"]
@@ -155,8 +159,10 @@ def drive(corner, work, f_out, amp, log=None):
             f"VCE at the pulse {on['vce_pulse']:.3f} V")
         if abs(error) < 2:
             break
-        # the pulse is fixed by the tone, so moving the tank by -error brings it to the trough
+        # the pulse is fixed by the tone, so advancing the tank by the error brings its trough there
         theta += error
+    else:
+        raise measure.MeasureError(f"in-phase point not found: still {error:+.1f} deg after three runs")
     return {
         "i4_ua": abs(i_inj) * 1e6,
         "in_phase_error_deg": error,
