@@ -134,7 +134,6 @@ def table(results):
 
 def main(argv=None):
     import argparse
-    import shlex
     import sys
     from concurrent.futures import ThreadPoolExecutor
 
@@ -166,9 +165,8 @@ def main(argv=None):
             + "\n"
             + table(results))
     if options.record:
-        command = "python3 -m ilfq.budget " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
-        Path(options.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.record).write_text(f"{command}\n\n{text}")
+        from ilfq.sweeps import write_record
+        write_record(options.record, "ilfq.budget", argv or sys.argv[1:], text)
     print(text, end="")
     return 0
 

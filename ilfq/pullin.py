@@ -1,7 +1,6 @@
 """Pull-in of the whole ILFQ on transistors from a free-running offset of 4 % either side of 4 x f_inj."""
 
 import argparse
-import shlex
 import shutil
 import subprocess
 import sys
@@ -9,7 +8,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ilfq import bands, lock, measure, ngspice
+from ilfq import bands, lock, measure, ngspice, sweeps
 
 ROOT = ngspice.ROOT
 OFFSET = 0.04
@@ -136,9 +135,7 @@ def sweep_all(jobs, record, work):
         results = list(pool.map(job, points))
     text = "".join(line + "\n" for lines in results for line in lines)
     if record:
-        Path(record).parent.mkdir(parents=True, exist_ok=True)
-        command = "python3 -m ilfq.pullin " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-        Path(record).write_text(f"{command}\n\n{text}")
+        sweeps.write_record(record, "ilfq.pullin", sys.argv[1:], text)
     print(text, end="")
 
 

@@ -56,6 +56,13 @@ SWEEPS = {
 }
 
 
+def write_record(path, module, arguments, text):
+    """TEXT into the record PATH, after the command line that made it."""
+    command = f"python3 -m {module} " + " ".join(shlex.quote(word) for word in arguments)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(f"{command}\n\n{text}")
+
+
 def run_job(job):
     name, command = job
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -77,9 +84,7 @@ def main(argv=None):
         results = list(pool.map(run_job, SWEEPS[options.sweep]()))
     text = "".join(line + "\n" for lines in results for line in lines)
     if options.record:
-        command = "python3 -m ilfq.sweeps " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
-        Path(options.record).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.record).write_text(f"{command}\n\n{text}")
+        write_record(options.record, "ilfq.sweeps", argv or sys.argv[1:], text)
     print(text, end="")
     return 0
 
