@@ -36,7 +36,7 @@ iac vdn vdp dc 0 ac 1
 .control
 op
 print v(vdp) v(vdn) v(vctrl) v(xota.tail)
-ac dec 50 1e6 1e10
+ac dec 50 1e6 3e10
 set wr_singlescale
 set wr_vecnames
 let vd = v(vdp) - v(vdn)

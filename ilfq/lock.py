@@ -27,6 +27,12 @@ SETTLE_LIMIT = 150e-9
 FAR_OFF = 0.02
 FINAL_CYCLES = 100
 
+# Runs start from an operating point with the oscillator at rest, VCTRL held there by .ic. From a
+# supply ramp the PD replica's base bias takes about 10 ns, its outputs sit near VDD meanwhile, and the
+# OTA then moves VCTRL by 50 to 150 mV before the loop works, so the run would not start from the
+# trimmed control
+POWERUP = 0
+
 INCLUDE_CELLS = re.compile(r"(?im)^\.include\s+['\"]?\S*cells/ilfq\.spice['\"]?\s*$")
 INCLUDE_BANDS = re.compile(r"(?im)^\.include\s+['\"]?\S*bands\.inc['\"]?\s*$")
 END = re.compile(r"(?im)^\.end\s*$")
@@ -248,11 +254,12 @@ def logger(path):
 # --- trim and final run --------------------------------------------------------------------------
 
 def settle_runner(runner, vdd, f_inj):
-    """run(code) for ilfq.trim: a closed-loop run at CODE from power-up, VCTRL started at a set value.
+    """run(code) for ilfq.trim: a closed-loop run at CODE from rest, VCTRL started at a set value.
 
-    A run is 50 ns first and is made again to 150 ns only when VTEST has not settled, to save CPU time.
-    An unlocked code whose output is more than FAR_OFF from 4 x f_inj is not run longer: far from lock
-    the loop relaxes towards the OTA's balance point and does not pull in.
+    A run is 50 ns first and is made again to 150 ns only when VTEST has not settled, or when the output
+    is within FAR_OFF of 4 x f_inj but not locked yet, to save CPU time. An unlocked code whose output is
+    further off is not run longer: far from lock the loop relaxes towards the OTA's balance point and
+    does not pull in.
     It starts VCTRL from the last locked code's VCTRL, or from mid-rail. Each code's table is kept in
     run.records.
     """
@@ -260,7 +267,7 @@ def settle_runner(runner, vdd, f_inj):
 
     def run(code):
         for tstop in (SETTLE_FIRST, SETTLE_LIMIT):
-            overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"], powerup=1)
+            overrides = dict(finj=f_inj, code=code, tstop=tstop, vstart=state["vstart"], powerup=POWERUP)
             _, waves = runner.run(f"settle_code{code}_{tstop * 1e9:.0f}ns", overrides)
             run.records[code] = waves
             drift, f_out = trim.judge(waves, f_inj)
@@ -268,6 +275,9 @@ def settle_runner(runner, vdd, f_inj):
                 runner.log(f"code {code}: not locked and {100 * (f_out / (4 * f_inj) - 1):+.1f} % off, "
                            f"so not run longer")
                 break
+            if drift >= trim.LOCKED_DEG:
+                # near lock and still slipping or settling, whatever VTEST shows
+                continue
             try:
                 trim.settled(waves["time"], waves["v(vtest)"], limit=SETTLE_LIMIT, blank=trim.START_BLANK)
             except trim.NotSettled as error:
@@ -294,8 +304,8 @@ def end_average(waves, column, f_inj, cycles=figures.DRIFT_CYCLES):
 
 
 def final_run(runner, code, vstart, f_inj):
-    """100 tone cycles from power-up with VCTRL started at the trimmed value and the output phase free."""
-    overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart, powerup=1)
+    """100 tone cycles from rest with VCTRL started at the trimmed value and the output phase free."""
+    overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart, powerup=POWERUP)
     return runner.run(f"final_code{code}", overrides)
 
 

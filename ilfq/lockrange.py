@@ -87,7 +87,7 @@ def free_running_point(runner, setup, code, log):
     waves = run(code)
     if end_spread(waves, setup.f_inj) >= END_SPREAD_V and waves["time"][-1] < lock.SETTLE_LIMIT * (1 - 1e-9):
         vstart = average(waves["time"], waves[f"v({PROBE})"], *last_cycles(waves["time"], setup.f_inj))
-        overrides = dict(finj=setup.f_inj, code=code, tstop=lock.SETTLE_LIMIT, vstart=vstart, powerup=1)
+        overrides = dict(finj=setup.f_inj, code=code, tstop=lock.SETTLE_LIMIT, vstart=vstart, powerup=lock.POWERUP)
         _, waves = runner.run(f"settle_code{code}_again", overrides)
 
     time, vtest = waves["time"], waves["v(vtest)"]
@@ -119,7 +119,7 @@ def end_spread(waves, f_inj):
 def held_runner(runner, code, hold, log):
     """locked(f_inj): a run with VCTRL held, short because only the last 20 cycles are judged."""
     def locked(f_inj):
-        overrides = dict(finj=f_inj, code=code, tstop=CYCLES / f_inj, vstart=hold, powerup=1)
+        overrides = dict(finj=f_inj, code=code, tstop=CYCLES / f_inj, vstart=hold, powerup=lock.POWERUP)
         _, waves = runner.run(f"held_{f_inj / 1e6:.3f}mhz", overrides, [f"vhold {PROBE} 0 dc {lock.number(hold)}"])
         drift = drift_deg(waves, f_inj)
         verdict = drift < LOCKED_DEG

@@ -24,6 +24,8 @@ SWEEP_SPAN = (0.1, 0.9)
 SWEEP_CODES = 3
 
 PULL_IN_STOP = 210e-9
+EARLY_WINDOW = (5e-9, 15e-9)
+LATE_WINDOW = 10e-9
 LIMIT_NS = 200.0
 
 
@@ -33,8 +35,11 @@ def tuning(runner, code, setup):
     stop = SWEEP_HOLD + SWEEP_RAMP
     ramp = (f"vhold {lock.PROBE} 0 pwl(0 {lock.number(low)} {lock.number(SWEEP_HOLD)} {lock.number(low)} "
             f"{lock.number(stop)} {lock.number(high)})")
-    overrides = dict(finj=setup.f_inj, code=code, tstop=stop, vstart=low, powerup=1, atone=0)
-    _, waves = runner.run(f"sweep_code{code}", overrides, [ramp])
+    # from rest, the tank nodes 50 mV apart at the operating point, so the oscillator starts without
+    # the tone; from a supply ramp the varactor gate bias still creeps through the sweep
+    kick = f".ic v(outp)={lock.number(setup.vdd + 0.025)} v(outn)={lock.number(setup.vdd - 0.025)}"
+    overrides = dict(finj=setup.f_inj, code=code, tstop=stop, vstart=low, powerup=lock.POWERUP, atone=0)
+    _, waves = runner.run(f"sweep_code{code}", overrides, [ramp, kick])
     return measure.tuning_curve(waves["time"], waves["vdiff"], waves[f"v({lock.PROBE})"], SWEEP_HOLD, stop)
 
 
@@ -67,10 +72,15 @@ def starts(runner, setup, log):
 
 
 def pull_in(runner, setup, code, vstart, side):
-    """Time from power-up, VCTRL started at VSTART, to lock, or None."""
-    overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=1)
+    """Time from rest, VCTRL started at VSTART, to lock, or None."""
+    overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=lock.POWERUP)
     _, waves = runner.run(f"pullin_{'above' if side > 0 else 'below'}", overrides)
-    return measure.lock_time(waves["time"], waves["vdiff"], setup.f_inj)
+    time, vdiff = waves["time"], waves["vdiff"]
+    target = 4 * setup.f_inj
+    # the offset that the closed loop shows early on and at the end, beside the tone-off sweep's
+    early = measure.frequency_hz(time, vdiff, *EARLY_WINDOW) / target - 1
+    late = measure.frequency_hz(time, vdiff, time[-1] - LATE_WINDOW, time[-1]) / target - 1
+    return measure.lock_time(time, vdiff, setup.f_inj), early, late
 
 
 def patched_cells(patch, work):
@@ -101,12 +111,13 @@ def one_point(corner, fout_ghz, work, patch=None, log=print):
     for side, vstart in controls.items():
         where = f"{label}  {side * 100 * OFFSET:+.0f} %  code {code:2d}  VCTRL {vstart:.3f} V"
         try:
-            locked = pull_in(runner, setup, code, vstart, side)
+            locked, early, late = pull_in(runner, setup, code, vstart, side)
         except (lock.BenchError, measure.MeasureError, ngspice.SimulationError) as error:
             lines.append(f"{where}  failed: {error}")
             continue
+        where += f"  {100 * early:+5.1f} % at 5-15 ns"
         if locked is None:
-            lines.append(f"{where}  not locked within {PULL_IN_STOP * 1e9:.0f} ns")
+            lines.append(f"{where}  not locked within {PULL_IN_STOP * 1e9:.0f} ns, {100 * late:+5.2f} % at the end")
         else:
             verdict = "within" if locked * 1e9 <= LIMIT_NS else "beyond"
             lines.append(f"{where}  locked at {locked * 1e9:6.1f} ns ({verdict} {LIMIT_NS:.0f} ns)")

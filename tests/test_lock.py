@@ -212,13 +212,13 @@ class FakeRunner:
         return None, {"time": time, "v(vtest)": vtest, "v(xdut.vctrl)": 1.02 * vtest, "vdiff": vdiff}
 
 
-def test_settle_runs_short_from_power_up_and_chain_the_locked_vctrl():
+def test_settle_runs_short_from_rest_and_chain_the_locked_vctrl():
     runner = FakeRunner({7: 0.40, 8: 0.70}, tau=8e-9)
     run = lock.settle_runner(runner, 1.2, 2.75e9)
     waves = run(7)
     run(8)
     assert [call["tstop"] for call in runner.calls] == [50e-9, 50e-9]
-    assert [call["powerup"] for call in runner.calls] == [1, 1]
+    assert [call["powerup"] for call in runner.calls] == [0, 0]
     assert runner.calls[0]["vstart"] == 0.6
     assert runner.calls[1]["vstart"] == pytest.approx(1.02 * 0.40, abs=2e-3)
     assert run.records[7] is waves
@@ -226,7 +226,7 @@ def test_settle_runs_short_from_power_up_and_chain_the_locked_vctrl():
 
 
 def test_an_unlocked_run_does_not_chain_its_vctrl():
-    runner = FakeRunner({7: 0.10, 8: 0.70}, tau=8e-9, offsets={7: 100e6})
+    runner = FakeRunner({7: 0.10, 8: 0.70}, tau=8e-9, offsets={7: 0.03 * 4 * 2.75e9})
     run = lock.settle_runner(runner, 1.2, 2.75e9)
     run(7)
     run(8)
@@ -306,3 +306,17 @@ def test_an_unlocked_code_near_lock_is_run_longer():
     runner = FakeRunner({7: 0.40}, tau=30e-9, offsets={7: 0.01 * 4 * 2.75e9})
     lock.settle_runner(runner, 1.2, 2.75e9)(7)
     assert [call["tstop"] for call in runner.calls] == [50e-9, 150e-9]
+
+
+def test_a_code_near_lock_with_a_quiet_vtest_is_run_longer():
+    # VTEST settled within 50 ns, but the output still slips 0.1 % off 4 x f_inj
+    runner = FakeRunner({7: 0.40}, tau=4e-9, offsets={7: 1e-3 * 4 * 2.75e9})
+    waves = lock.settle_runner(runner, 1.2, 2.75e9)(7)
+    assert [call["tstop"] for call in runner.calls] == [50e-9, 150e-9]
+    assert waves["time"][-1] == pytest.approx(150e-9)
+
+
+def test_a_locked_code_with_a_quiet_vtest_is_not_run_longer():
+    runner = FakeRunner({7: 0.40}, tau=4e-9)
+    lock.settle_runner(runner, 1.2, 2.75e9)(7)
+    assert [call["tstop"] for call in runner.calls] == [50e-9]
