@@ -212,17 +212,26 @@ def lock_verdict(waves, f_inj):
     return drift, spur, swing, float(vce.min()), float(vce.max())
 
 
+DETUNE = 0.05
+
+
 def lockrange(corner, work, code, vctrl, cycles=60, log=None, steps=3):
     """Lock edges by moving the tone against the held control.
 
-    The free-running frequency comes from a tone-off run. Each side steps the tone out by 0.2, 0.4 and
+    The free-running frequency comes from a run with the tone 5 % away. Each side steps the tone out by 0.2, 0.4 and
     0.8 % until it does not lock, then bisects between the last locked and the first unlocked tone.
     """
     log = log or say
     free = held_point(corner, work, code, vctrl, 2.75e9, 0, 20, "free")
-    f_free = free_running(free, 15e-9)
+    f_off = free_running(free, 15e-9)
+    # The PD's steering switches load the tank more while the replica pulses, so the free-running
+    # frequency with the tone present, 5 % away from lock, is the centre; tone-off it read up to 0.5 % high
+    detuned = f_off / 4 * (1 + DETUNE)
+    waves = held_point(corner, work, code, vctrl, detuned, 0.6325, 40, "free_detuned", f_start=detuned)
+    f_free = free_running(waves, SWEEP_END)
     centre = f_free / 4
-    log(f"code {code}, VCTRL {vctrl:.3f} V: free running at {f_free / 1e9:.4f} GHz")
+    log(f"code {code}, VCTRL {vctrl:.3f} V: free running at {f_off / 1e9:.4f} GHz with the tone absent, "
+        f"{f_free / 1e9:.4f} GHz with it {100 * DETUNE:.0f} % away")
 
     def run(f_inj, label):
         waves = held_point(corner, work, code, vctrl, f_inj, 0.6325, cycles, label, f_start=centre)
