@@ -27,11 +27,10 @@ SETTLE_LIMIT = 150e-9
 FAR_OFF = 0.02
 FINAL_CYCLES = 100
 
-# Runs start from an operating point with the oscillator at rest, VCTRL held there by .ic. From a
-# supply ramp the PD replica's base bias takes about 10 ns, its outputs sit near VDD meanwhile, and the
-# OTA then moves VCTRL by 50 to 150 mV before the loop works, so the run would not start from the
-# trimmed control
-POWERUP = 0
+# Closed-loop runs start at power-up, VCTRL at its start value by .ic. From an operating point with
+# the oscillator at rest the class-C devices' VBIC models stopped 2 of about 20 runs in their first
+# 3 ns (PD replica at tt, 11 GHz, code 7)
+POWERUP = 1
 
 INCLUDE_CELLS = re.compile(r"(?im)^\.include\s+['\"]?\S*cells/ilfq\.spice['\"]?\s*$")
 INCLUDE_BANDS = re.compile(r"(?im)^\.include\s+['\"]?\S*bands\.inc['\"]?\s*$")
@@ -254,7 +253,7 @@ def logger(path):
 # --- trim and final run --------------------------------------------------------------------------
 
 def settle_runner(runner, vdd, f_inj):
-    """run(code) for ilfq.trim: a closed-loop run at CODE from rest, VCTRL started at a set value.
+    """run(code) for ilfq.trim: a closed-loop run at CODE from power-up, VCTRL started at a set value.
 
     A run is 50 ns first and is made again to 150 ns only when VTEST has not settled, or when the output
     is within FAR_OFF of 4 x f_inj but not locked yet, to save CPU time. An unlocked code whose output is
@@ -304,7 +303,7 @@ def end_average(waves, column, f_inj, cycles=figures.DRIFT_CYCLES):
 
 
 def final_run(runner, code, vstart, f_inj):
-    """100 tone cycles from rest with VCTRL started at the trimmed value and the output phase free."""
+    """100 tone cycles from power-up with VCTRL started at the trimmed value and the output phase free."""
     overrides = dict(finj=f_inj, code=code, tstop=FINAL_CYCLES / f_inj, vstart=vstart, powerup=POWERUP)
     return runner.run(f"final_code{code}", overrides)
 

@@ -38,7 +38,7 @@ def tuning(runner, code, setup):
     # from rest, the tank nodes 50 mV apart at the operating point, so the oscillator starts without
     # the tone; from a supply ramp the varactor gate bias still creeps through the sweep
     kick = f".ic v(outp)={lock.number(setup.vdd + 0.025)} v(outn)={lock.number(setup.vdd - 0.025)}"
-    overrides = dict(finj=setup.f_inj, code=code, tstop=stop, vstart=low, powerup=lock.POWERUP, atone=0)
+    overrides = dict(finj=setup.f_inj, code=code, tstop=stop, vstart=low, powerup=0, atone=0)
     _, waves = runner.run(f"sweep_code{code}", overrides, [ramp, kick])
     return measure.tuning_curve(waves["time"], waves["vdiff"], waves[f"v({lock.PROBE})"], SWEEP_HOLD, stop)
 
@@ -72,7 +72,7 @@ def starts(runner, setup, log):
 
 
 def pull_in(runner, setup, code, vstart, side):
-    """Time from rest, VCTRL started at VSTART, to lock, or None."""
+    """Time from power-up, VCTRL started at VSTART, to lock, and the offsets seen early and at the end."""
     overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=lock.POWERUP)
     _, waves = runner.run(f"pullin_{'above' if side > 0 else 'below'}", overrides)
     time, vdiff = waves["time"], waves["vdiff"]

@@ -70,8 +70,8 @@ def settled(time, vtest, window=5e-9, tolerance=2e-3, limit=150e-9, blank=0.0):
     raise NotSettled(f"VTEST has not settled by {limit * 1e9:.1f} ns ({moved})")
 
 
-# Each settle run starts with the oscillator at rest. It starts and the injection takes hold within
-# about 10 ns, and VTEST jumps meanwhile, so the tester reads only after this.
+# Each settle run starts at power-up. The bias is up within about 3 ns, the oscillator starts and the
+# injection takes hold within about 10 ns, and VTEST jumps meanwhile, so the tester reads only after this.
 START_BLANK = 15e-9
 
 LOCKED_DEG = 5.0

@@ -212,13 +212,13 @@ class FakeRunner:
         return None, {"time": time, "v(vtest)": vtest, "v(xdut.vctrl)": 1.02 * vtest, "vdiff": vdiff}
 
 
-def test_settle_runs_short_from_rest_and_chain_the_locked_vctrl():
+def test_settle_runs_short_from_power_up_and_chain_the_locked_vctrl():
     runner = FakeRunner({7: 0.40, 8: 0.70}, tau=8e-9)
     run = lock.settle_runner(runner, 1.2, 2.75e9)
     waves = run(7)
     run(8)
     assert [call["tstop"] for call in runner.calls] == [50e-9, 50e-9]
-    assert [call["powerup"] for call in runner.calls] == [0, 0]
+    assert [call["powerup"] for call in runner.calls] == [1, 1]
     assert runner.calls[0]["vstart"] == 0.6
     assert runner.calls[1]["vstart"] == pytest.approx(1.02 * 0.40, abs=2e-3)
     assert run.records[7] is waves

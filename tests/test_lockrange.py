@@ -106,7 +106,7 @@ def test_held_runs_hold_vctrl_and_judge_the_drift(offset, verdict):
     assert locked(2.7e9) is verdict
     overrides, extra = runner.calls[0]
     assert extra == ["vhold xdut.vctrl 0 dc 0.6125"]
-    assert overrides == dict(finj=2.7e9, code=7, tstop=pytest.approx(70 / 2.7e9), vstart=0.6125, powerup=0)
+    assert overrides == dict(finj=2.7e9, code=7, tstop=pytest.approx(70 / 2.7e9), vstart=0.6125, powerup=1)
 
 
 # --- failures ------------------------------------------------------------------------------------
@@ -197,7 +197,7 @@ def test_vctrl_still_moving_at_the_end_gets_a_longer_run(tmp_path, monkeypatch):
     hold = lockrange.free_running_point(again, setup(tmp_path), 7, lambda line: None)
     assert len(again.calls) == 1
     assert again.calls[0]["tstop"] == lock.SETTLE_LIMIT
-    assert again.calls[0]["powerup"] == 0
+    assert again.calls[0]["powerup"] == 1
     assert hold == pytest.approx(1.02 * 0.590, abs=5e-4)
 
 
