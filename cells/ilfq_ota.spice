@@ -19,10 +19,13 @@ xm2 vctrl inn tail vss sg13_lv_nmos w=30u l=0.2u ng=6 as=4.9p ad=4.5p ps=36u pd=
 xm3 x x vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 xm4 vctrl x vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 
-* loop filter: R_Z 70 ohm against about 0.7 pF of varactor on VCTRL (a pole near 3 GHz), and 60 pF,
-* so the integral zero sits near 38 MHz
+* loop filter: R_Z 70 ohm against about 0.7 pF of varactor on VCTRL (a pole near 3 GHz), and 30 pF,
+* so the integral zero sits near 76 MHz. Power-up leaves C_L off its start value (the varactor gate
+* bias couples in, and the OTA pulls towards its mirror while the PD's outputs are still near VDD),
+* and the loop bleeds that off with a time constant near R_Z C_L. With 60 pF the final lock run at
+* fast, 11 GHz still drifted 20 degrees over its last 20 cycles; with 30 pF, 1.7 degrees
 xrz vctrl z vss rppd w=4u l=0.81u
-xcl z vss cap_cmim w=200u l=200u
+xcl z vss cap_cmim w=141u l=141u
 
 * test pin resistor, 5 kohm: with the tester's 1 pF it settles in 5 ns, and above the beat it still
 * keeps the probe off VCTRL

@@ -192,7 +192,11 @@ has selft=0 with its 2.3 K rise set through dtemp.
 
 Runs that started from the DC operating point with the oscillator at rest stopped at 0.2 ns in the
 injector's VBIC model at tt, 11 GHz, while the same run from power-up went through. The lock, trim,
-lockrange and pull-in runs therefore start at power-up, which the fast bias now allows.
+lockrange and pull-in runs therefore start at power-up, which the fast bias now allows. A later try
+of starts from rest (see the loop's lag below) met the same kind of stop twice in about 20 runs: the
+VCO pair's thermal node went NaN at 1.2 ns (tt, 12 GHz, code 4), and the PD replica stopped at 3.1 ns
+(tt, 11 GHz, code 7). The pair now has selft=0 with its 5 K rise set through dtemp, and the
+closed-loop runs start at power-up again. Only the pull-in bench's tone-off sweep starts from rest.
 
 Bias start-up
 -------------
