@@ -75,6 +75,7 @@ def settled(time, vtest, window=5e-9, tolerance=2e-3, limit=150e-9, blank=0.0):
 START_BLANK = 15e-9
 
 LOCKED_DEG = 5.0
+CODE_STEP = 0.025
 DRIFT_CYCLES = 20
 
 
@@ -128,8 +129,8 @@ def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
     """Step the band code from START until the settled VTEST of a locked code crosses VDD/2.
 
     A locked code steps towards mid-rail and the nearer of the last two locked codes is kept. An unlocked
-    code steps towards the frequency that its output shows: a higher code adds tank capacitance, so an
-    output above 4 x f_inj asks for a higher code. A locked code whose neighbour on the way to mid-rail
+    code steps towards the frequency that its output shows, by as many codes as its offset spans: a
+    higher code adds tank capacitance, so an output above 4 x f_inj asks for a higher code. A locked code whose neighbour on the way to mid-rail
     does not lock is kept.
     """
     low, high = F_INJ_HZ
@@ -159,12 +160,17 @@ def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
                 return TrimResult(nearer.code, nearer.vtest, steps)
             # VTEST rises with the code
             direction = -1 if above else 1
+            index += direction
         else:
             if previous is not None and previous.locked:
                 return TrimResult(previous.code, previous.vtest, steps)
             direction = 1 if step.f_out > f_target else -1
+            # as many codes as the output's offset asks for, a code being about CODE_STEP, but never
+            # past the end of the range while a code short of it is left
+            jump = max(1, round(abs(step.f_out / f_target - 1) / CODE_STEP))
+            target = min(max(index + direction * jump, 0), len(codes) - 1)
+            index = target if target != index else index + direction
 
-        index += direction
         if not 0 <= index < len(codes):
             end = "lowest" if direction < 0 else "highest"
             if step.locked:
