@@ -7,23 +7,20 @@ xmd iota iota vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13u pd=1
 xmt tail iota vss vss sg13_lv_nmos w=80u l=0.5u ng=16 as=14.3p ad=13.6p ps=96u pd=93u
 
 * input pair at gm/ID near 13 (tables/mos_gmid.csv, 6.7 uA/um at L=0.2u). Its gate capacitance
-* against the PD's 1.2 kohm loads sets the chain's slowest pole (near 1 GHz), so the pair stays short
-* and narrow. At 60 um the pole was 650 MHz and the path lagged 10 degrees more at the beat
-xm1 x inp tail vss sg13_lv_nmos w=30u l=0.2u ng=6 as=4.9p ad=4.5p ps=36u pd=34u
-xm2 vctrl inn tail vss sg13_lv_nmos w=30u l=0.2u ng=6 as=4.9p ad=4.5p ps=36u pd=34u
+* against the PD's 2.4 kohm loads is the chain's slowest pole, so the pair stays short. At
+* L=0.35u its offset sigma fell from 2.5 to 1.8 mV, but its input capacitance rose by half
+xm1 x inp tail vss sg13_lv_nmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
+xm2 vctrl inn tail vss sg13_lv_nmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 
-* mirror load at L=0.5u. An unlocked loop relaxes towards the balance point VDD - VSG, so its distance
-* from mid-rail over the DC gain acts as an offset. At L=0.2u the balance point was 0.52 / 0.64 /
-* 0.77 V at slow / tt / fast and the gain 9 to 11, so fast never pulled in from above. Here it is
-* 0.46 / 0.56 / 0.67 V with a gain of 11 to 14, for about 8 degrees more lag at the beat
-xm3 x x vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
-xm4 vctrl x vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
+* mirror load, short for a fast mirror pole
+xm3 x x vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
+xm4 vctrl x vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 as=9.8p ad=9.0p ps=72u pd=68u
 
 * loop filter: R_Z 70 ohm against about 0.7 pF of varactor on VCTRL (a pole near 3 GHz), and 30 pF,
 * so the integral zero sits near 76 MHz. Power-up leaves C_L off its start value (the varactor gate
-* bias couples in, and the OTA pulls towards its mirror while the PD's outputs are still near VDD),
-* and the loop bleeds that off with a time constant near R_Z C_L. With 60 pF the final lock run at
-* fast, 11 GHz still drifted 20 degrees over its last 20 cycles; with 30 pF, 1.7 degrees
+* bias couples in, and the OTA pulls towards its balance point while the PD's outputs are still near
+* VDD), and the loop bleeds that off with a time constant near R_Z C_L. With 60 pF the final lock run
+* at slow, 12 GHz still drifted 5.9 degrees over its last 20 cycles; with 30 pF, 4.5 degrees
 xrz vctrl z vss rppd w=4u l=0.81u
 xcl z vss cap_cmim w=141u l=141u
 

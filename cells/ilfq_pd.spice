@@ -39,15 +39,13 @@ xcgn outn gn cap_cmim w=11.5u l=11.5u
 xrgp vgs gp vss rppd w=0.5u l=19u
 xrgn vgs gn vss rppd w=0.5u l=19u
 
-* sampling loads, 1.2 kohm from a bypassed node that a common 1.2 kohm drops below VDD, so the
-* outputs sit near 0.83 V. Against about 100 fF of switch drains, filter and OTA input the output pole
-* is near 1 GHz; 2.4 kohm put it at 340 MHz and lagged the loop 95 degrees at a 4 % beat. Lower
-* drains starve the switches (a 0.72 V level cost a third of K_PD). w=4u, because the kit's 10 nm
-* width sigma alone is 1 % of a 1 um wide resistor
-xrc vdd vr vss rppd w=1u l=4.12u
+* sampling loads, 2.4 kohm from a bypassed node that a common 600 ohm drops below VDD, so the
+* outputs sit near 0.83 V. Lower drains starve the switches and cost K_PD. w=4u, because the kit's
+* 10 nm width sigma alone is 1 % of a 1 um wide resistor
+xrc vdd vr vss rppd w=1u l=2.06u
 xcr2 vr vss cap_cmim w=30u l=30u
-xrdp vr vdp vss rppd w=4u l=18.45u
-xrdn vr vdn vss rppd w=4u l=18.45u
+xrdp vr vdp vss rppd w=4u l=36.9u
+xrdn vr vdn vss rppd w=4u l=36.9u
 
 * switch gate bias, 0.95 V: it holds the replica's collector up at the pulse peak. At 0.85 V the
 * replica saturated at slow (VCE 0.12 V with VBE 0.95 V) and its VBIC model stopped the run

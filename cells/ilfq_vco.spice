@@ -6,12 +6,9 @@
 xcoil outp vdd outn vss inductor3 w=8u s=3u d=120u nr_r=2
 
 * cross-coupled pair, Nx=4 each: against Nx=2 the lower base and emitter resistance raise the pair's
-* negative conductance at 10 GHz by about a third, which the start-up loop gain at code 15 needs.
-* Self-heating is off with its rise set through dtemp: each device dissipates about 1.5 mW, and the
-* kit's 3.26 kK/W for Nx=4 makes that 5 K. From an operating point found by gmin stepping the thermal
-* node went NaN and stopped a run at tt, 12 GHz, code 4 at 1.2 ns
-xq1 outp outn tail vss npn13G2 Nx=4 selft=0 dtemp=5
-xq2 outn outp tail vss npn13G2 Nx=4 selft=0 dtemp=5
+* negative conductance at 10 GHz by about a third, which the start-up loop gain at code 15 needs
+xq1 outp outn tail vss npn13G2 Nx=4
+xq2 outn outp tail vss npn13G2 Nx=4
 
 * tail mirror, 1:21 from 200 uA, 4.2 mA; L=0.5u for output resistance, wide for 0.15 V headroom at slow.
 * At 1:17.5 the whole circuit gave 276 mV of swing at slow, 10 GHz, against the 300 mV row

@@ -75,7 +75,7 @@ def settled(time, vtest, window=5e-9, tolerance=2e-3, limit=150e-9, blank=0.0):
 START_BLANK = 15e-9
 
 LOCKED_DEG = 5.0
-CODE_STEP = 0.025
+CODE_STEP = 0.03
 DRIFT_CYCLES = 20
 
 
@@ -165,9 +165,10 @@ def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
             if previous is not None and previous.locked:
                 return TrimResult(previous.code, previous.vtest, steps)
             direction = 1 if step.f_out > f_target else -1
-            # as many codes as the output's offset asks for, a code being about CODE_STEP, but never
-            # past the end of the range while a code short of it is left
-            jump = max(1, round(abs(step.f_out / f_target - 1) / CODE_STEP))
+            # as many whole codes as the output's offset spans, taking a code as CODE_STEP (the largest
+            # step in the bank, so the jump falls short rather than past), and never past the end of
+            # the range while a code short of it is left
+            jump = max(1, int(abs(step.f_out / f_target - 1) / CODE_STEP))
             target = min(max(index + direction * jump, 0), len(codes) - 1)
             index = target if target != index else index + direction
 

@@ -259,10 +259,10 @@ def test_a_run_without_output_fails():
 
 
 @pytest.mark.parametrize("offset, start, visited", [
-    (1.055, 11, [11, 13, 14]),   # two codes up for +5.5 %
-    (0.945, 11, [11, 9, 10]),    # two codes down for -5.5 %
-    (1.03, 11, [11, 12, 13]),    # one code for +3 %
-    (1.075, 11, [11, 14, 15]),   # three codes for +7.5 %
+    (1.065, 11, [11, 13, 14]),   # two codes up for +6.5 %
+    (0.935, 11, [11, 9, 10]),    # two codes down for -6.5 %
+    (1.055, 11, [11, 12, 13]),   # one code for +5.5 %
+    (1.095, 11, [11, 14, 15]),   # three codes for +9.5 %
 ])
 def test_an_unlocked_code_far_off_jumps_by_its_offset(offset, start, visited):
     table = {code: 0.30 + 0.05 * (code - 9) for code in range(16)}
@@ -272,10 +272,10 @@ def test_an_unlocked_code_far_off_jumps_by_its_offset(offset, start, visited):
 
 
 def test_a_jump_stops_at_the_end_of_the_range():
-    # +10 % from code 13 asks for four codes up; the trim goes to code 15, the highest, and not past it
+    # +13 % from code 13 asks for four codes up; the trim goes to code 15, the highest, and not past it
     table = {code: 0.55 for code in range(16)}
     table[14], table[15] = 0.58, 0.65
-    run = fake(table, outputs={13: LOCKED * 1.10})
+    run = fake(table, outputs={13: LOCKED * 1.13})
     result = trim(F_INJ, run, VDD, 13, log=quiet)
     assert run.calls == [13, 15, 14]
     assert result.code == 14
