@@ -197,7 +197,8 @@ def test_missing_column_raises():
     (" time v(a)\n 0 1\n 1e-12 nan\n", "nan"),
     (" time v(a)\n 0 1\n 1e-12 inf\n", "inf"),
     (" time v(a)\n 0 1\n 2e-12 2\n 1e-12 3\n", "not strictly increasing"),
-    (" time v(a)\n 0 1\n 0 2\n", "not strictly increasing"),
+    (" time v(a)\n 0 1\n 0 2\n", "at least 2 points"),
+    (" time v(a)\n 0 1\n 1e-12 2\n 1e-12 3\n 5e-13 4\n", "not strictly increasing"),
 ])
 def test_garbled_file_raises(tmp_path, text, message):
     path = tmp_path / "garbled.txt"
@@ -408,3 +409,12 @@ def test_control_outside_the_curve_fails():
 def test_tuning_curve_without_crossings_fails():
     with pytest.raises(MeasureError, match="fewer than three"):
         measure.tuning_curve(T_LONG, np.full(T_LONG.size, 0.1), T_LONG, 0.0, T_LONG[-1])
+
+
+def test_rows_at_one_printed_time_keep_the_last(tmp_path):
+    # ngspice writes several rows at a breakpoint whose times agree to wrdata's 11 digits
+    path = tmp_path / "breakpoint.txt"
+    path.write_text(" time v(a)\n 0 1\n 1.7040000000e-07 2\n 1.7040000000e-07 3\n 1.7040000000e-07 4\n 2e-07 5\n")
+    table = measure.read_table(path)
+    assert list(table["time"]) == [0, 1.704e-07, 2e-07]
+    assert list(table["v(a)"]) == [1, 4, 5]

@@ -14,8 +14,8 @@ yet.
        |                                                                  coil (Q 12), 4-bit cmim bank,
        +--> lag RC (wRC 0.42) --> replica npn --> steering switches <--   nMOS varactors on VCTRL
                                                   |  (gates AC-coupled from OUTP/OUTN)
-                                                  v  VDP, VDN (1.2 kohm loads)
-                                      LPF (2 x 100 ohm/10 fF) --> OTA (gm 4.0 mS) --> VCTRL --> varactors
+                                                  v  VDP, VDN (2.4 kohm loads)
+                                      LPF (2 x 100 ohm/10 fF) --> OTA (gm 5.2 mS) --> VCTRL --> varactors
                                                                   R_Z 70 ohm + C_L 30 pF   --> 5 kohm --> VTEST
  IBIAS --> ilfq_bias: nMOS/pMOS mirrors, npn13G2 VBE reference (VBB) --> every block
 ```
