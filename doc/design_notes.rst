@@ -265,68 +265,79 @@ could pass for the crossing. The trim now judges lock from the output first (dri
 over the last 20 tone cycles), as a counter on the LO would, and reads VTEST only from a locked code.
 An unlocked code steps towards the frequency that the output shows.
 
-Lag in the proportional path
-----------------------------
+Less lag in the proportional path (a fourth attempt, not kept)
+--------------------------------------------------------------
 
 The budget at tt put the path's lag at the 4 % beat at 95 degrees (10 GHz) and 101 degrees (12 GHz)
 with sampling, so K_P cos(phi) was negative and the proportional path worked against the injection.
-Most of it was the PD output pole. The 2.4 kohm loads against about 195 fF, two thirds of it the
-OTA's 60/0.2 um input pair, put that pole at 344 MHz, which alone lags 49 degrees at 400 MHz. The
-loads are now 1.2 kohm from a common 1.2 kohm, so the outputs still sit near 0.83 V, and the pair is
-30/0.2 um. The pole is now 0.92 to 1.13 GHz over the corners (loop-ac). With the old mirror and
-loop capacitor the lag with sampling came to 66 to 71 degrees at 10 GHz and 70 to 77 degrees at
-12 GHz. The mirror and C_L changes below added back about 13 degrees, so the cells as they stand lag
-80 to 83 degrees at 10 GHz and 84 to 90 degrees at 12 GHz (loop-ac at slow, tt and fast). V_pk fell
-from 91 to 53 mV at tt, 68 mV at slow and 38 mV at fast (pd-null). The filter sections are
-unchanged, and their poles moved above 10 GHz with the smaller input pair.
+Most of it is the PD output pole. The 2.4 kohm loads against about 195 fF, two thirds of it the
+OTA's 60/0.2 um input pair, put that pole at 344 MHz, which alone lags 49 degrees at 400 MHz.
 
-Two other ways were tried and not kept. A lower output level (0.72 V, with a diode-connected nMOS
-holding the loads' supply) would have given the OTA's pair more headroom, but K_PD fell from 56 to
-37 mV/rad at tt and from 40 to 22 mV/rad at fast, and the null moved by up to 31 degrees (pd-null).
-Twice the replica's mirror current with Nx=1 into the 1.2 kohm loads gave 39 mV of V_pk and a null
-43 degrees off, because the wider pulse steers less.
+We tried 1.2 kohm loads from a common 1.2 kohm (outputs still near 0.83 V) and a 30/0.2 um pair.
+The pole rose to 0.92 to 1.13 GHz over the corners and the lag with sampling fell to 66 to 71 degrees
+at 10 GHz and 70 to 77 degrees at 12 GHz (loop-ac, slow, tt and fast). V_pk fell from 91 to 53 mV at
+tt, 68 mV at slow and 38 mV at fast (pd-null). To bring the OTA's balance point nearer mid-rail (next
+section) the mirror went to 60/0.5 um, and with C_L at 30 pF (see the kick below) the lag came back
+to 80 to 83 degrees at 10 GHz and 84 to 90 degrees at 12 GHz.
+
+On the whole circuit these cells pulled in from above at tt and slow (48 to 70 ns) but not at fast,
+and with the PD outputs crossed, tt at 10 GHz still pulled in from above (155 ns), so the loop's share
+was no clearer (development pull-in runs on those cells, read from their waveforms). The lock bench
+then missed lock_drift at five of seven points run: 15.8 degrees at tt, 11 GHz, 9.7 and 7.0 degrees
+at fast, 10 and 12 GHz, and 77 and 497 degrees at slow, 10 and 12 GHz, because half the K_PD bleeds
+the power-up kick off C_L half as fast. The cells therefore went back to 2.4 kohm loads and the
+60/0.2 um pair and mirror, with C_L at 30 pF.
+
+Two other PD changes were tried on the way and not kept. A lower output level (0.72 V, with a
+diode-connected nMOS holding the loads' supply) would have given the OTA's pair more headroom, but
+K_PD fell from 56 to 37 mV/rad at tt and from 40 to 22 mV/rad at fast, and the null moved by up to
+31 degrees (pd-null). Twice the replica's mirror current with Nx=1 into the 1.2 kohm loads gave
+39 mV of V_pk and a null 43 degrees off, because the wider pulse steers less.
 
 OTA balance point
 -----------------
 
 An unlocked loop relaxes towards the OTA's balance point, where VCTRL sits at VDD - VSG of the
 mirror, with the OTA's own finite gain. The distance from there to the lock point, divided by the DC
-gain, acts as an offset at the PD output. With the 60/0.2 um mirror the balance point was 0.52, 0.64
-and 0.77 V at slow, tt and fast (ota-dc), and the gain 9 to 11. At fast the loop needed about 15 mV
-of beat average to hold 0.63 V, against a few mV at a 4 % beat, and a run at 11 GHz from +4 % drifted
-from +6.8 to +9.1 % over 200 ns. With the mirror at 60/0.5 um the balance point is 0.46, 0.56 and
-0.67 V and the gain 11 to 14, about 8, 3 and 4 mV equivalent at slow, tt and fast. In the same fast
-run the loop then moved from +6.5 to +5.5 % towards lock in 200 ns, where a 60/0.3 um mirror still
-drifted away (development runs, loop capacitor 60 pF). VSG moves by about 0.13 V over the corners
-and VDD/2 the other way, so no single mirror size centres all three.
+gain, acts as an offset at the PD output. With the 60/0.2 um mirror the balance point is 0.52, 0.64
+and 0.77 V at slow, tt and fast (ota-dc), and the gain 9 to 12, so at fast the loop needs about
+15 mV of beat average to hold 0.63 V, against a few mV at a 4 % beat. With the 1.2 kohm loads a run
+at fast, 11 GHz from +4 % drifted from +6.8 to +9.1 % over 200 ns. A 60/0.5 um mirror puts the
+balance point at 0.46, 0.56 and 0.67 V with a gain of 11 to 14, about 8, 3 and 4 mV equivalent at
+slow, tt and fast, and the same fast run then moved from +6.5 to +5.5 % towards lock in 200 ns, where
+a 60/0.3 um mirror still drifted away (development runs, loop capacitor 60 pF). VSG moves by about
+0.13 V over the corners and VDD/2 the other way, so no single mirror size centres all three. At
+power-up, though, the OTA pulls VCTRL towards the same point, so a balance point below mid-rail at tt
+made the tt lock run's kick larger.
 
 Kick at power-up
 ----------------
 
 While the PD replica's base bias comes up (11 to 12.5 ns to within 5 % at slow, bias bench with the
 bases added), the PD's outputs sit near VDD, the OTA's pair is out of its range, and the OTA pulls
-VCTRL towards its mirror. The varactor gate bias also couples into VCTRL as it comes up. At fast,
-11 GHz, with C_L at 60 pF the final lock run's VCTRL rose from 0.622 to 0.660 V by 16 ns and the loop
-took until past the 36 ns run to bleed it off (20 degrees of drift). The loop bleeds C_L with a time
-constant near R_Z C_L, so C_L is now 30 pF, and the same run drifts 1.7 degrees. The integral zero
-moved from 38 to 76 MHz, which costs about 5 degrees of lag at the beat. With C_L still at 60 pF,
-delaying the OTA's tail current with 2 or 4 pF on its mirror left 10 to 11 degrees, because the gate
-bias's coupling then went uncorrected, and 1.2 mA of tail current made it worse (40 degrees), through
-the balance point. A
-faster replica base (1 kohm series resistor, no bypass on its divider) came up in 11.1 ns instead of
-12.5 ns and was not kept. Runs from an operating point with the oscillator at rest avoid the kick,
+VCTRL towards its balance point. The varactor gate bias also couples into VCTRL as it comes up. The
+loop then bleeds C_L back with a time constant near R_Z C_L. With C_L at 60 pF the final lock run at
+slow, 12 GHz drifted 5.9 degrees over its last 20 cycles (CI run of the previous design); with 30 pF
+it drifts 4.5 degrees, and tt at 11 GHz and fast at 10 and 12 GHz stay near half a degree (lock
+bench). The integral zero moved from 38 to 76 MHz, which costs about 5 degrees of lag at the beat.
+
+Other ways were tried with the 1.2 kohm loads and not kept. Delaying the OTA's tail current with 2
+or 4 pF on its mirror left 10 to 11 degrees at fast, 11 GHz (C_L 60 pF), because the gate bias's
+coupling then went uncorrected, and 1.2 mA of tail current made it worse (40 degrees), through the
+balance point. A faster replica base (1 kohm series resistor, no bypass on its divider) came up in
+11.1 ns instead of 12.5 ns. Runs from an operating point with the oscillator at rest avoid the kick,
 but stopped in the class-C models (see above).
 
 VCTRL ripple while unlocked
 ---------------------------
 
 Away from lock the PD no longer splits the replica's pulses evenly, and their tone-rate ripple reaches
-VCTRL through the OTA and R_Z. At fast, 11 GHz, it was 130 mV peak to peak in a pull-in run from
-+4 %. Through the varactor's curved C-V the ripple raises the mean output frequency, so in that run
-the closed loop sat 2.5 % above the tone-off sweep's frequency at the same mean VCTRL, and the
-"+4 %" start ran at +6.5 %. The pull-in record therefore prints the offset seen from 5 to 15 ns beside
-the start taken from the sweep. A filter that took the ripple down would add lag at the beat, so it
-is left as it is.
+VCTRL through the OTA and R_Z. With the 1.2 kohm loads it was 130 mV peak to peak at fast, 11 GHz, in a
+pull-in run from +4 %. Through the varactor's curved C-V the ripple raises the mean output frequency,
+so in that run the closed loop sat 2.5 % above the tone-off sweep's frequency at the same mean VCTRL,
+and the "+4 %" start ran at +6.5 %. The pull-in record therefore prints the offset seen from 5 to
+15 ns beside the start taken from the sweep. A filter that took the ripple down would add lag at the
+beat.
 
 Pull-in from 4 %
 ----------------

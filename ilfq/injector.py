@@ -279,7 +279,7 @@ def lockrange(corner, work, code, vctrl, cycles=60, log=None, steps=3):
 
 # --- bias start-up -------------------------------------------------------------------------------
 
-BIAS_OUTPUTS = ("i(vmvco)", "i(vminj)", "i(vmpd)", "i(vmota)", "v(vbb)")
+BIAS_OUTPUTS = ("i(vmvco)", "i(vminj)", "i(vmpd)", "i(vmota)", "v(vbb)", "v(xinj.b)", "v(xpd.g)")
 
 
 def bias_startup(corner, work, log=None):
