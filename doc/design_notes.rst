@@ -361,7 +361,10 @@ The starts carry an error of their own. The tone-off sweep ramps VCTRL from 15 t
 power-up, while the varactor gate bias still creeps (18 mV over 60 ns at tt, about 0.8 % of frequency
 at Kvco 45 %/V). The injector's lock bench, which holds VCTRL for 20 ns, put code 11 at 0.598 V at
 10.14 GHz where the sweep read 10.0 GHz. So the recorded starts are 4 % from the sweep's curve, which
-can be 1 % or so from the settled one.
+can be 1 % or so from the settled one. The tone-off sweep now starts from rest with the tank kicked,
+which keeps the creep out of it. Its cause is not found. In a 60 ns tone-off run at tt with VCTRL held,
+the gate bias followed its divider's midpoint down by 11 mV while the DC current through each 1.5 kohm
+gate resistor changed by about 8 uA.
 
 Three attempts are recorded:
 

@@ -71,7 +71,9 @@ present cells, and "CI" the sign-off run on a clean clone.
        injector's 1.56, because the switches take part of each pulse late. pd-null: null 5.7 degrees
        from the injector's in-phase point at tt; at fast it moves -6.7 degrees (2.75 GHz) and -5.6
        (2.5 GHz) from the typical one, outside the +-5 degree target; slow within it (development
-       runs of the loop benches). The recorded sweep at slow and fast is a make target, not run yet.
+       runs of the loop benches). Recorded sweep (records/pd_null_corners.txt): null error 7.7 and
+       1.7 degrees at slow, 14.8 and 4.2 degrees at fast, at 2.5 and 3.0 GHz, all within the
+       +-15 degree budget; K_PD 54 mV/rad at fast, 2.5 GHz, against 120.
    * - DR7
      - minor
      - Half a code step off mid-rail, a 4 % offset on the far side needs 5.25 % of tuning.
@@ -89,8 +91,8 @@ present cells, and "CI" the sign-off run on a clean clone.
      - At 12 GHz and 4 % offset (a 480 MHz beat), filter poles, sampling delay and the integral path
        lag about 110 degrees, and the proportional path then opposes the injection's pull.
      - Limit total loop lag at the beat to about 60 degrees (poles near 2 GHz).
-     - See R3-1: the filter's poles are now near 6.6 GHz, but the PD output pole (344 MHz) leaves 95
-       degrees of lag at 10 GHz. Open, and listed (pull_in_range).
+     - See R3-1: the filter's poles are now near 6.6 GHz, but the PD output pole (344 MHz) leaves
+       97 to 102 degrees of lag at 10 GHz. Open, and listed (pull_in_range).
    * - R2-2
      - serious
      - A tone between trim points, such as 2.625 GHz, needs 5.6 to 5.9 % of tuning from either
@@ -115,8 +117,11 @@ present cells, and "CI" the sign-off run on a clean clone.
        10 GHz and 76 at 12 GHz, R_Z near 70 ohm.
      - Built in part. The filter sections are 100 ohm and 10 fF (poles near 6.6 GHz with the OTA's
        input) and R_Z is 70 ohm, but the PD output pole is 344 MHz (2.4 kohm loads against about
-       195 fF, most of it the OTA's input pair), so phi with sampling is 95 degrees at 10 GHz and
-       101 at 12 GHz at tt (loop-ac bench). Open, and listed (pull_in_range).
+       195 fF, most of it the OTA's input pair), so phi with sampling is 97 to 102 degrees at 10 GHz
+       and 102 to 109 degrees at 12 GHz over tt, slow and fast (loop-ac bench, C_L at 30 pF). Halving the loads
+       and the pair put the pole near 1 GHz and phi at 66 to 77 degrees, but halved K_PD, and the
+       lock bench then missed lock_drift at five of seven points (design notes, fourth attempt, not
+       kept). Open, and listed (pull_in_range).
    * - R3-2
      - serious
      - A five-transistor OTA's gain is 12 to 18, and far from lock VTEST sits 12 to 120 mV from the
@@ -188,15 +193,20 @@ present cells, and "CI" the sign-off run on a clean clone.
      - serious
      - Bias takes about 20 ns, and start-up misses 10 ns at code 15.
      - Every bias current within 5 % 5 ns after the ramp, at slow.
-     - Built. Bias bench at slow: 1.9 to 2.1 ns for the currents, 3.3 ns for VBB. Startup deck at
-       fast: 3.7 and 4.7 ns at codes 0 and 15; tt and slow in CI.
+     - Built for the currents. Bias bench at slow: 1.9 to 2.1 ns for the currents, 3.3 ns for VBB.
+       The class-C base biases are slower: the injector's base is within 5 % at 6.2 ns and the PD
+       replica's at 12.5 ns (the same bench, which now reports both), and while the replica comes up
+       the PD's outputs sit near VDD and the OTA moves VCTRL (design notes, kick at power-up). Startup
+       deck: every corner in CI.
    * - RV6
      - serious
      - The lock bench's final run started from power-up with the first cut's slow bias.
      - Final run starts VCTRL at the trimmed value with the output phase free.
-     - Built: the final run starts at power-up (bias up within 3 ns) with VCTRL at the trimmed code's
-       settled value, never from an earlier run's locked state. Lock bench, tt: 0.16 to 0.71 degrees
-       at 10, 11 and 12 GHz.
+     - Built: the final run starts at power-up with VCTRL at the trimmed code's settled value, never
+       from an earlier run's locked state. The replica's slow base bias kicks VCTRL at power-up, and
+       with C_L at 60 pF slow, 12 GHz drifted 5.9 degrees; with 30 pF it drifts 4.5 degrees (lock
+       bench). Starts from an operating point with the oscillator at rest were tried and stopped in
+       the class-C models (2 of about 20 runs). Every point in CI.
    * - RV7
      - serious
      - The lockrange bench stopped before it printed a figure.
@@ -207,12 +217,15 @@ present cells, and "CI" the sign-off run on a clean clone.
      - serious
      - Far from lock VTEST sits near the OTA's balance point and can look like a mid-rail crossing.
      - The trim confirms lock from the output and steps towards the output's frequency.
-     - Built and tested (tests/test_trim.py). Lock bench at fast, 11 GHz: codes 6 and 7 read as not
-       locked at +7.7 and +5.6 %, and code 8 locks.
+     - Built and tested (tests/test_trim.py). An unlocked code now jumps by as many whole 3 % codes
+       as its output's offset spans, and a code within 2 % of lock that is not locked yet runs to
+       150 ns whatever VTEST shows (tests/test_lock.py). Lock bench at fast, 12 GHz: code 3 reads
+       +7.4 % and the trim goes on from there.
    * - RV9
      - serious
      - Class-C HBTs stop the simulation (the replica's VBIC at slow, 12 GHz, 61 ns).
      - Mend at the device.
      - Built: selft=0 with the worked-out rise through dtemp on the injector, the replica and the bias
        diode, and the switches' gate bias raised so the replica no longer saturates at slow. The lock
-       bench at slow, 10, 11 and 12 GHz, ran through.
+       bench at slow, 10, 11 and 12 GHz, ran through. Runs from rest still stopped in the VCO pair's
+       thermal node and in the replica (design notes), so every closed-loop run starts at power-up.
