@@ -339,6 +339,16 @@ and the "+4 %" start ran at +6.5 %. The pull-in record therefore prints the offs
 15 ns beside the start taken from the sweep. A filter that took the ripple down would add lag at the
 beat.
 
+Free-running frequency with the tone present
+--------------------------------------------
+
+The injector's lock bench started its tone at the tone-off free-running frequency, and at tt its
+centre tone did not lock (drift 9.4 and 22 degrees at 10 and 12 GHz). With the tone present, 5 %
+away from lock, the free-running frequency at code 11 is 0.19 to 0.27 % lower than with it absent
+(tt, slow and fast), which is about the lock range. The bench now takes its centre from that run,
+and the centre tone locks (0.8 to 4.8 degrees, development runs of the budget). We have not traced
+which part of the circuit moves the frequency with the tone.
+
 Pull-in from 4 %
 ----------------
 

@@ -224,8 +224,8 @@ def lockrange(corner, work, code, vctrl, cycles=60, log=None, steps=3):
     log = log or say
     free = held_point(corner, work, code, vctrl, 2.75e9, 0, 20, "free")
     f_off = free_running(free, 15e-9)
-    # The PD's steering switches load the tank more while the replica pulses, so the free-running
-    # frequency with the tone present, 5 % away from lock, is the centre; tone-off it read up to 0.5 % high
+    # With the tone present, 5 % away from lock, the free-running frequency is 0.2 to 0.3 % lower than
+    # with it absent, about the lock range, so the centre comes from that run
     detuned = f_off / 4 * (1 + DETUNE)
     waves = held_point(corner, work, code, vctrl, detuned, 0.6325, 40, "free_detuned", f_start=detuned)
     f_free = free_running(waves, SWEEP_END)
