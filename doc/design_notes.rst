@@ -354,18 +354,18 @@ Pull-in from 4 %
 
 The pull-in record (``make pull-in``, records/pull_in.txt, whole circuit, schematic) starts the loop
 at power-up with VCTRL where a tone-off sweep put the free-running frequency 4 % above or below
-4 f_inj, and reports the time until the drift over 20 tone cycles stays under 5 degrees. With the loop's
-polarity set right, tt locks from both sides at 10, 11 and 12 GHz (24 to 117 ns), and so does slow
-(33 to 60 ns). At fast, only 10 GHz from below locks (32 ns); from above at every band and from
-below at 11 and 12 GHz it does not lock within 210 ns. With the PD outputs crossed (the old wiring) at
-tt, the starts from below lock (25 to 36 ns) but none from above does, so the loop's polarity is what
-lets tt pull in from above.
+4 f_inj, and reports the time until the drift over 20 tone cycles stays under 5 degrees, and the
+offset that the output shows from 5 to 15 ns. With C_L at 30 pF, tt locks from both sides at 10, 11
+and 12 GHz (26 to 61 ns), and so does slow (32 to 39 ns). Fast locks from no start within 210 ns and
+ends 6.5 to 9.5 % high. With the PD outputs crossed (the old wiring) at tt, every start from below
+locks, and from above 10 and 11 GHz do too, in 148 and 165 ns against 59 and 61 ns with the right
+polarity. The crossed run from above at 12 GHz stopped at 99 ns with a time-step failure in the PD
+replica's model, the only such stop in the record.
 
-What is left at fast follows the OTA. Its DC gain is about 10, so an unlocked loop relaxes towards
-the OTA's balance point plus ten times the beat's average at the PD output (a few mV). The balance
-point is 0.52 V at slow, 0.63 V at tt and 0.77 V at fast (ota-dc bench), while the lock point sits
-near 0.6 V, so at fast the loop has to be pulled well below its balance point by the beat's average
-alone.
+The starts from below do not test pull-in from 4 %. The power-up kick (above) moves the output by 4 to
+7 % within the first 10 ns, so by 5 to 15 ns the "-4 %" starts sit between -1.8 and +3.2 %, and the
+"+4 %" starts between +3.6 and +6.6 %. At fast the kick and the relaxation towards the OTA's balance
+point (0.77 V) both push VCTRL up, and the beat's average cannot hold it.
 
 The starts carry an error of their own. The tone-off sweep ramps VCTRL from 15 to 75 ns after
 power-up, while the varactor gate bias still creeps (18 mV over 60 ns at tt, about 0.8 % of frequency
@@ -376,21 +376,26 @@ which keeps the creep out of it. Its cause is not found. In a 60 ns tone-off run
 the gate bias followed its divider's midpoint down by 11 mV while the DC current through each 1.5 kohm
 gate resistor changed by about 8 uA.
 
-Three attempts are recorded:
+Four attempts are recorded:
 
 #. The first cut pulled in from about 1 % (lock_typ deck at codes 4 to 6, design notes above).
 #. The reworked PD, filter and OTA (no keep-alive, 2.4 kohm loads, 100 ohm and 10 fF filter
    sections, a 60/0.2 um pair at 800 uA, R_Z 70 ohm, C_L 60 pF) with the MOS varactors, first with
    the loop's polarity wrong: at tt, 11 GHz it did not lock from +4 % within 210 ns (development run),
-   and the budget at tt (records/budget_tt.txt) predicts no pull-in. With the polarity set right it
-   is the record above.
+   and the budget at tt (records/budget_tt.txt) predicts no pull-in. With the polarity set right, tt
+   and slow locked from both sides (24 to 117 ns) and fast only from below at 10 GHz (the previous
+   pull-in record, replaced by the present one).
 #. Twice the replica current into half the load: the PD output pole rose from 344 to 631 MHz, but
    V_pk fell from 91 to 40 mV (pd-null and loop-ac at tt, development runs, not kept).
+#. Half the load and half the OTA pair, with a 60/0.5 um mirror and C_L at 30 pF (see the fourth
+   attempt above): fast moved towards lock from above but did not lock within 210 ns, and the lock
+   bench missed lock_drift at five of seven points, so it was not kept. The present cells are the
+   second attempt's with C_L at 30 pF.
 
 What is left to do is an OTA whose balance point tracks mid-rail and whose gain is counted honestly
-(a cascode would add a pole in the proportional path), the PD output pole above the beat (the OTA's
-input pair is most of its 195 fF), the offset (PD 3.5 mV and OTA 2.8 mV sigma at tt), and a varactor
-gate bias that settles after power-up.
+(a cascode would add a pole in the proportional path), the PD output pole above the beat without
+losing K_PD, a PD that is up before the OTA acts at power-up, the offset (PD 3.5 mV and OTA 2.8 mV
+sigma at tt), and a varactor gate bias that settles after power-up.
 
 Pull-in budget
 --------------
@@ -442,4 +447,8 @@ budget's model is the injection's beat average driving an integrator. With Kvco 
 near 100 mV/rad the tracking loop is a phase-locked loop in its own right, which acquires at whichever
 null its polarity makes stable (the old wiring locked too, at the injection's anti-phase point), so the
 budget does not describe what the transistors do. The model of the next stage has to include that
-phase lock. The budget was run at tt only; slow and fast are listed as not run.
+phase lock. The budget was run at tt only, with C_L at 60 pF. With 30 pF the path lags about 3 to 5
+degrees more at the beat (loop-ac: 97 to 102 degrees at 10 GHz and 102 to 109 degrees at 12 GHz over
+tt, slow and fast), so K stays negative and the prediction stays at zero. A budget run at tt, slow and
+fast was started on the present cells and stopped unfinished to leave the cores to the pull-in record,
+so slow and fast are listed as not run.

@@ -34,19 +34,20 @@ present cells, and "CI" the sign-off run on a clean clone.
      - Lock range 0.25 to 0.35 %, with the injector's average current set from IBIAS by a bypassed
        mirror in its emitter.
      - Built (about 340 uA average, 13 x IINJ). f_L with the control held is 0.27 to 0.39 %
-       (injector lock bench, tt and slow), below the 0.30 % floor at 12 GHz. Spur -32 to -36 dBc in
-       the lock bench at every corner: the -30 dBc row is met, the -36 dBc stretch is not. The
+       (injector lock bench, tt and slow), below the 0.30 % floor at 12 GHz. Spur -40.2 to -43.8 dBc
+       in the lock bench at every corner in CI: the -30 dBc row and the -36 dBc stretch are met. The
        injector's 3rd-harmonic current is about 1.5 x I4, so the spur sits near 5 x f_L rather than
-       the plan's 4 x. Lockrange at fast is a make target (make sweeps), not run yet.
+       the plan's 4 x. Lockrange at fast (records/lockrange_fast.txt) prints no figure:
+       the bench takes the band table's code, and at fast that code's closed loop does not lock at
+       the centre tone (it sits about 5 % high), so the bench stops. Open.
    * - DR3
      - serious
      - Slow, 10 GHz: with the crossover tied to the lock range, pull-in from 4 % takes 279 to 559 ns.
      - Crossover set by the proportional path near 130 MHz, integral zero near a quarter of it, LPF
        poles at 600 MHz or above.
-     - Partly built: R_Z 70 ohm and C_L 60 pF with an OTA of 5.2 mS. The model's rows come with the
+     - Partly built: R_Z 70 ohm and C_L 30 pF with an OTA of 5.2 mS. The model's rows come with the
        model. On transistors (records/pull_in.txt) tt and slow lock from 4 % either side at 10, 11 and
-       12 GHz (24 to 117 ns); at fast several starts do not lock within 210 ns. Open, and listed
-       (pull_in_range).
+       12 GHz (26 to 61 ns); at fast no start locks within 210 ns. Open, and listed (pull_in_range).
    * - DR4
      - serious
      - The beat's average at the PD during pull-in is a few mV, comparable with PD and OTA offset, so
@@ -54,15 +55,18 @@ present cells, and "CI" the sign-off run on a clean clone.
      - K_PD of at least 80 mV/rad. PD and OTA devices sized from the kit's mismatch.
      - K_PD is 101 mV/rad at tt (pd-null, with the 0.95 V switch gate bias). Offset 20 mV at 4 sigma
        from 30 seeds (loop-offset), against 2 mV. lock_mismatch and spur_mismatch: 5 of 5 samples lock
-       at tt (0.17 degrees at most). Trim under mismatch at slow and fast not run yet. Open.
+       at tt (0.17 degrees at most). Trim and lock under mismatch at 10 GHz (records/trim_mismatch.txt,
+       5 seeds each): every sample locks, 1.4 to 2.0 degrees at slow (code 11) and 0.24 to 0.52
+       degrees at fast (code 14), spur -39.9 to -43.3 dBc, VCTRL 49.9 to 52.2 %. The offset stays
+       open.
    * - DR5
      - serious
      - Fixed 80 ns trim runs end before the loop settles, and nine lock points exceed the CPU budget.
      - Trim reads VTEST once settled (under 2 mV over 5 ns, at most 150 ns). Per-bench CPU budgets.
      - Built (ilfq/trim.py, tested). Settle runs are 50 ns, run again to 150 ns only when VTEST has
-       not settled and the code is locked or within 2 % of lock. Lock bench: 4.7 to 5.0 CPU-minutes a
-       point at tt and slow, up to 8.7 at fast where the trim walks two or three codes. Bench CPU times
-       are in the README from the CI run.
+       not settled or the code is within 2 % of lock and not locked yet. Lock bench in CI: 5.2 to 6.1
+       CPU-minutes a point at tt and slow, 7.1 to 7.7 at fast where the trim walks two or three codes,
+       53.9 in all, against 6 a point and 54 in all. Open at fast.
    * - DR6
      - minor
      - One lag RC moves the PD null by up to 24 degrees of output phase over band and corners.
@@ -99,7 +103,8 @@ present cells, and "CI" the sign-off run on a clean clone.
        neighbouring code.
      - Bands with defined edges and trim centres, narrow enough for one code each.
      - Held for the plan, by reading. The trim works at any tone in range, and the band table holds
-       three centres. Trim and lock at 10.5 and 11.5 GHz are a make target (make sweeps), not run yet.
+       three centres. Trim and lock at tt between the centres (records/lock_between.txt): 10.5 GHz
+       locks at code 9 (0.44 degrees, VCTRL 48.6 %) and 11.5 GHz at code 5 (0.86 degrees, 49.1 %).
        Band edges are not built. Listed (band_edges).
    * - R2-3
      - serious
@@ -132,7 +137,8 @@ present cells, and "CI" the sign-off run on a clean clone.
        The OTA's simulated gain is 9 to 12 (ota-dc bench) and its balance point moves from 0.52 V at
        slow to 0.77 V at fast. At fast the trim walks two codes up from the table before a code
        locks (lock bench, fast, 11 GHz). The budget counts A as 18 and also prints the pull-in with
-       the simulated gain (records/budget_tt.txt).
+       the simulated gain (records/budget_tt.txt). A 60/0.5 um mirror put the balance point at 0.46 to
+       0.67 V with a gain of 11 to 14, as part of the fourth attempt, which was not kept.
    * - R3-3
      - serious
      - With one varactor and a fixed R_Z, Kvco scales as f^2 and K_P as f^3, so 10 GHz is weakest for
@@ -166,10 +172,12 @@ present cells, and "CI" the sign-off run on a clean clone.
        the loop pulls in from about 1 % only.
      - Pull-in budget from block runs, then the loop redesigned to it.
      - Budget built (``make budget``, run at tt only). At tt the path still lags 95 degrees at the
-       4 % beat and the offset is 20 mV at 4 sigma, so the budget predicts no pull-in. On transistors
-       (records/pull_in.txt), once the loop's polarity was set right, tt and slow pull in from 4 %
-       either side at every band (24 to 117 ns) and fast does not at every start. Three attempts are
-       in the design notes. Open, and listed (pull_in_range).
+       4 % beat (97 to 102 degrees over the corners with C_L at 30 pF) and the offset is 18 mV at
+       4 sigma, so the budget predicts no pull-in. On transistors (records/pull_in.txt) tt and slow
+       lock from 4 % either side at every band (26 to 61 ns) and fast from no start; the power-up kick
+       moves the starts from below near lock, and with the PD outputs crossed tt still locks from most
+       starts. Four attempts are in the design notes; the fourth (less lag, half the K_PD) missed
+       lock_drift and was not kept. Open, and listed (pull_in_range).
    * - RV2
      - serious
      - The kit's svaricap stops every run above about 52 C, so nothing runs at fast.
@@ -204,8 +212,8 @@ present cells, and "CI" the sign-off run on a clean clone.
      - Final run starts VCTRL at the trimmed value with the output phase free.
      - Built: the final run starts at power-up with VCTRL at the trimmed code's settled value, never
        from an earlier run's locked state. The replica's slow base bias kicks VCTRL at power-up, and
-       with C_L at 60 pF slow, 12 GHz drifted 5.9 degrees; with 30 pF it drifts 4.5 degrees (lock
-       bench). Starts from an operating point with the oscillator at rest were tried and stopped in
+       with C_L at 60 pF slow, 12 GHz drifted 5.9 degrees; with 30 pF it drifts 4.52 degrees (lock
+       bench in CI, the largest of the nine points). Starts from an operating point with the oscillator at rest were tried and stopped in
        the class-C models (2 of about 20 runs). Every point in CI.
    * - RV7
      - serious
@@ -219,8 +227,8 @@ present cells, and "CI" the sign-off run on a clean clone.
      - The trim confirms lock from the output and steps towards the output's frequency.
      - Built and tested (tests/test_trim.py). An unlocked code now jumps by as many whole 3 % codes
        as its output's offset spans, and a code within 2 % of lock that is not locked yet runs to
-       150 ns whatever VTEST shows (tests/test_lock.py). Lock bench at fast, 12 GHz: code 3 reads
-       +7.4 % and the trim goes on from there.
+       150 ns whatever VTEST shows (tests/test_lock.py). Lock bench at fast, 12 GHz, in CI: code 3
+       reads +7.4 % and the trim jumps to code 5, which locks.
    * - RV9
      - serious
      - Class-C HBTs stop the simulation (the replica's VBIC at slow, 12 GHz, 61 ns).
@@ -229,3 +237,5 @@ present cells, and "CI" the sign-off run on a clean clone.
        diode, and the switches' gate bias raised so the replica no longer saturates at slow. The lock
        bench at slow, 10, 11 and 12 GHz, ran through. Runs from rest still stopped in the VCO pair's
        thermal node and in the replica (design notes), so every closed-loop run starts at power-up.
+       One run of the pull-in record still stopped in the replica's model at 99 ns (tt, 12 GHz, PD
+       outputs crossed, from +4 %). Open for that case.

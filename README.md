@@ -23,33 +23,38 @@ yet.
 ## Status and results
 
 The circuit is the reworked one: MOS varactors, an injector that no longer saturates, a PD without a
-keep-alive current, a light filter, and the loop's polarity set so that it locks at the injection's
-in-phase point. Every figure below is schematic simulation from the CI run on a clean clone (lock
-bench after trim, lock_typ, startup), at 10, 11 and 12 GHz where the row has bands. No layout is
-drawn yet.
+keep-alive current, a light filter, the loop's polarity set so that it locks at the injection's
+in-phase point, and a 30 pF loop capacitor. Every figure below is schematic simulation from the CI run
+on a clean clone (lock bench after trim, lock_typ, startup), at 10, 11 and 12 GHz where the row has
+bands. No layout is drawn yet.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.11 deg | | | at most 5 deg |
-| lock_drift: drift over the last 20 of 100 cycles after trim | 0.29 / 0.37 / 1.18 deg | 2.40 / 3.98 / **5.94** deg | 2.09 / 1.08 / 2.12 deg | at most 5 deg (missed at slow, 12 GHz) |
-| spur at f_out +- f_inj, same runs | -41.8 / -43.7 / -42.7 dBc | -43.1 / -42.8 / -42.9 dBc | -39.6 / -39.2 / -41.1 dBc | at most -30 dBc (stretch -36, met) |
-| vctrl_trimmed | 51.1 / 49.7 / 47.6 % | 50.3 / 49.0 / 48.8 % | 51.8 / 49.3 / 50.3 % | 20 to 80 % of VDD |
-| output_swing, zero to peak | 427 / 478 / 545 mV | 371 / 419 / 481 mV | 462 / 512 / 565 mV | at least 300 mV |
+| lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.12 deg | | | at most 5 deg |
+| lock_drift: drift over the last 20 of 100 cycles after trim | 0.19 / 0.76 / 1.42 deg | 1.71 / 3.08 / 4.52 deg | 0.41 / 0.48 / 0.38 deg | at most 5 deg |
+| spur at f_out +- f_inj, same runs | -42.1 / -43.8 / -42.6 dBc | -42.7 / -43.0 / -42.8 dBc | -40.2 / -40.7 / -42.1 dBc | at most -30 dBc (stretch -36, met) |
+| vctrl_trimmed | 51.3 / 50.0 / 47.6 % | 50.6 / 49.1 / 49.1 % | 51.8 / 49.3 / 53.4 % | 20 to 80 % of VDD |
+| output_swing, zero to peak | 427 / 478 / 545 mV | 371 / 419 / 481 mV | 462 / 511 / 553 mV | at least 300 mV |
 | hbt_vce, largest over the run | 1.21 / 1.22 / 1.26 V | 1.20 / 1.21 / 1.26 V | 1.27 / 1.27 / 1.27 V | at most 1.5 V |
-| power | 7.99 / 8.00 / 8.01 mW | | | at most 15 mW at tt |
-| lock_mismatch, 5 samples at 11 GHz | 0.089 to 0.178 deg | | | at most 5 deg |
+| power | 8.00 / 8.01 / 8.02 mW | | | at most 15 mW at tt |
+| lock_mismatch, 5 samples at 11 GHz | 0.090 to 0.211 deg | | | at most 5 deg |
 | spur_mismatch, same samples | -42.7 to -41.8 dBc | | | at most -30 dBc |
-| startup, code 0 / 15 | 4.1 / 5.9 ns | 3.8 / 8.7 ns | 3.8 / 4.6 ns | at most 10 ns |
+| startup, code 0 / 15 | 4.1 / 5.8 ns | 3.9 / 8.7 ns | 3.7 / 4.6 ns | at most 10 ns |
 | hbt_vce_tone_off (the project's own row), code 0 / 15 | 1.26 / 1.20 V | 1.33 / 1.14 V | 1.26 / 1.26 V | at most 1.5 V |
 
 Three figures per cell are 10 / 11 / 12 GHz. Not met or not built, each in `signoff/pending` with its
-reason: lock_drift at slow, 12 GHz; the model's rows (pull_in, phase_noise, ftl_stability,
-model_agreement), because the model is not built; the lock range with the control held, because the
-lockrange bench stops at its centre check; and both planted circuit faults, which lock_typical does not
-catch. Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt`: tt and slow
-lock from either side at 10, 11 and 12 GHz within 24 to 117 ns, while fast locks only from below at
-10 GHz. The pull-in budget at tt is in `records/budget_tt.txt`. The design notes in
-`doc/design_notes.rst` explain both.
+reason: the model's rows (pull_in, phase_noise, ftl_stability, model_agreement), because the model is
+not built; the lock range with the control held, because the lockrange bench stops at its centre check;
+and both planted circuit faults, which lock_typical does not catch.
+
+Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt` (schematic): tt and
+slow lock from either side at 10, 11 and 12 GHz within 26 to 61 ns, and fast from no start. The kick
+that the loop gets at power-up moves the starts from below to within about 3 % of lock before the loop
+acts, and with the PD outputs crossed tt still locks from most starts, so the record does not yet show
+the loop's own pull-in from 4 %. The other records are the pull-in budget at tt, trim under mismatch
+at slow and fast (every sample locks), the PD null at slow and fast, trim and lock between the band
+centres, the lock range at fast (no figure) and the crossed corners. The design notes in
+`doc/design_notes.rst` explain them.
 
 ## Set-up and use
 
@@ -113,15 +118,17 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 
 ## Runtime
 
-From the CI run on a clean clone on 8 cores (one ngspice thread a run); the pull-in record was
-running on four of the cores at the same time, so these are upper bounds. The CPU times of the lock
-bench are those it prints; the others were not recorded per run.
+From the CI run on a clean clone on 8 cores (one ngspice thread a run). The pull-in record and two
+recorded sweeps were running on the same cores for most of it, so the wall times are upper bounds.
+The CPU times of the lock bench are those it prints; the others were not recorded per run.
 
 | Bench | CPU time in the CI run | Budget |
 |---|---|---|
-| lock | 4.7 to 8.3 CPU-minutes a point, 53.8 for 9 points (fast walks two or three codes) | 6 a point, 54 in all |
-| lockrange | about 2.6 CPU-minutes (it stops at its centre check) | 10 |
-| lock_typ, startup, faults | about 36 CPU-minutes together | 18 + 6, and the faults |
+| lock | 5.2 to 7.7 CPU-minutes a point, 53.9 for 9 points (fast walks two or three codes) | 6 a point, 54 in all |
+| lockrange | not recorded (it stops at its centre check) | 10 |
+| lock_typ, startup, faults | not recorded per run | 18 + 6, and the faults |
 | model | not built | 18 |
 
-The whole CI run took 22.9 minutes of wall time and 92.5 CPU-minutes.
+The sign-off took 1131 s for the rows and 259 s for the faults, and the whole CI run about 24 minutes
+of wall time. The total CPU time of that run was not recorded; the previous CI run
+(C_L at 60 pF) took 92.5 CPU-minutes.
