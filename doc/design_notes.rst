@@ -318,7 +318,7 @@ bases added), the PD's outputs sit near VDD, the OTA's pair is out of its range,
 VCTRL towards its balance point. The varactor gate bias also couples into VCTRL as it comes up. The
 loop then bleeds C_L back with a time constant near R_Z C_L. With C_L at 60 pF the final lock run at
 slow, 12 GHz drifted 5.9 degrees over its last 20 cycles (CI run of the previous design); with 30 pF
-it drifts 4.5 degrees, and tt at 11 GHz and fast at 10 and 12 GHz stay near half a degree (lock
+it drifts 4.5 degrees, and tt at 11 GHz and fast at 10 and 12 GHz stay under a degree (lock
 bench). The integral zero moved from 38 to 76 MHz, which costs about 5 degrees of lag at the beat.
 
 Other ways were tried with the 1.2 kohm loads and not kept. Delaying the OTA's tail current with 2
