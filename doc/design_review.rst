@@ -64,9 +64,9 @@ present cells, and "CI" the sign-off run on a clean clone.
      - Fixed 80 ns trim runs end before the loop settles, and nine lock points exceed the CPU budget.
      - Trim reads VTEST once settled (under 2 mV over 5 ns, at most 150 ns). Per-bench CPU budgets.
      - Built (ilfq/trim.py, tested). Settle runs are 50 ns, run again to 150 ns only when VTEST has
-       not settled or the code is within 2 % of lock and not locked yet. Lock bench in CI: 5.2 to 6.1
-       CPU-minutes a point at tt and slow, 7.1 to 7.7 at fast where the trim walks two or three codes,
-       53.9 in all, against 6 a point and 54 in all. Open at fast.
+       not settled or the code is within 2 % of lock and not locked yet. Lock bench in CI: 4.8 to 5.7
+       CPU-minutes a point at tt and slow, 6.5 to 7.4 at fast where the trim walks two or three codes,
+       52.0 in all, against 6 a point and 54 in all. Open at fast.
    * - DR6
      - minor
      - One lag RC moves the PD null by up to 24 degrees of output phase over band and corners.

@@ -118,17 +118,16 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 
 ## Runtime
 
-From the CI run on a clean clone on 8 cores (one ngspice thread a run). The pull-in record and two
-recorded sweeps were running on the same cores for most of it, so the wall times are upper bounds.
-The CPU times of the lock bench are those it prints; the others were not recorded per run.
+From the CI run on a clean clone of the final commit, on 8 cores with nothing else running (one ngspice
+thread a run). The CPU times of the lock bench are those it prints; the others were not recorded per
+run.
 
 | Bench | CPU time in the CI run | Budget |
 |---|---|---|
-| lock | 5.2 to 7.7 CPU-minutes a point, 53.9 for 9 points (fast walks two or three codes) | 6 a point, 54 in all |
+| lock | 4.8 to 5.7 CPU-minutes a point at tt and slow, 6.5 to 7.4 at fast (the trim walks two or three codes), 52.0 for 9 points | 6 a point, 54 in all |
 | lockrange | not recorded (it stops at its centre check) | 10 |
 | lock_typ, startup, faults | not recorded per run | 18 + 6, and the faults |
 | model | not built | 18 |
 
-The sign-off took 1131 s for the rows and 259 s for the faults, and the whole CI run about 24 minutes
-of wall time. The total CPU time of that run was not recorded; the previous CI run
-(C_L at 60 pF) took 92.5 CPU-minutes.
+The sign-off took 748 s for the rows and 254 s for the faults, and the whole CI run 17 minutes of
+wall time. Its total CPU time was not recorded.
