@@ -195,8 +195,9 @@ injector's VBIC model at tt, 11 GHz, while the same run from power-up went throu
 lockrange and pull-in runs therefore start at power-up, which the fast bias now allows. A later try
 of starts from rest (see the loop's lag below) met the same kind of stop twice in about 20 runs: the
 VCO pair's thermal node went NaN at 1.2 ns (tt, 12 GHz, code 4), and the PD replica stopped at 3.1 ns
-(tt, 11 GHz, code 7). The pair now has selft=0 with its 5 K rise set through dtemp, and the
-closed-loop runs start at power-up again. Only the pull-in bench's tone-off sweep starts from rest.
+(tt, 11 GHz, code 7). The pair had selft=0 with its 5 K rise set through dtemp for that try. The
+closed-loop runs start at power-up again, and with the cells back at the second attempt's design the
+pair keeps the kit's self-heating. Only the pull-in bench's tone-off sweep starts from rest.
 
 Bias start-up
 -------------
@@ -284,8 +285,9 @@ On the whole circuit these cells pulled in from above at tt and slow (48 to 70 n
 and with the PD outputs crossed, tt at 10 GHz still pulled in from above (155 ns), so the loop's share
 was no clearer (development pull-in runs on those cells, read from their waveforms). The lock bench
 then missed lock_drift at five of seven points run: 15.8 degrees at tt, 11 GHz, 9.7 and 7.0 degrees
-at fast, 10 and 12 GHz, and 77 and 497 degrees at slow, 10 and 12 GHz, because half the K_PD bleeds
-the power-up kick off C_L half as fast. The cells therefore went back to 2.4 kohm loads and the
+at fast, 10 and 12 GHz, and 77 and 497 degrees at slow, 10 and 12 GHz. In the runs we read, VCTRL
+was still coming back from the power-up kick in the last 20 cycles, which fits half the K_PD
+bleeding C_L half as fast. The cells therefore went back to 2.4 kohm loads and the
 60/0.2 um pair and mirror, with C_L at 30 pF.
 
 Two other PD changes were tried on the way and not kept. A lower output level (0.72 V, with a
