@@ -28,8 +28,8 @@ FAR_OFF = 0.02
 FINAL_CYCLES = 100
 
 # Closed-loop runs start at power-up, VCTRL at its start value by .ic. From an operating point with
-# the oscillator at rest the class-C devices' VBIC models stopped 2 of about 20 runs in their first
-# 3 ns (PD replica at tt, 11 GHz, code 7)
+# the oscillator at rest the HBT models stopped 2 of about 20 runs in their first 3 ns (the VCO
+# pair's thermal node, and the PD replica at tt, 11 GHz, code 7)
 POWERUP = 1
 
 INCLUDE_CELLS = re.compile(r"(?im)^\.include\s+['\"]?\S*cells/ilfq\.spice['\"]?\s*$")
