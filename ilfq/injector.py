@@ -218,8 +218,9 @@ DETUNE = 0.05
 def lockrange(corner, work, code, vctrl, cycles=60, log=None, steps=3):
     """Lock edges by moving the tone against the held control.
 
-    The free-running frequency comes from a run with the tone 5 % away. Each side steps the tone out by 0.2, 0.4 and
-    0.8 % until it does not lock, then bisects between the last locked and the first unlocked tone.
+    The free-running frequency comes from a run with the tone 5 % away. Each side steps the tone out
+    by 0.2, 0.4 and 0.8 % until it does not lock, then bisects between the last locked and the first
+    unlocked tone.
     """
     log = log or say
     free = held_point(corner, work, code, vctrl, 2.75e9, 0, 20, "free")

@@ -58,11 +58,7 @@ def read_table(path):
         row, col = np.argwhere(~np.isfinite(data))[0]
         raise MeasureError(f"{path}:{row + 2}: {names[col]} is {data[row, col]}")
     # ngspice writes several rows at one breakpoint whose times differ below wrdata's 11 digits; the
-    # last of them stands for that time
-    if len(data) > 1 and np.any(data[1:, 0] < data[:-1, 0]):
-        at = int(np.argmax(data[1:, 0] < data[:-1, 0])) + 1
-        raise MeasureError(f"{path}: time is not strictly increasing at index {at} "
-                           f"({data[at - 1, 0]:g} then {data[at, 0]:g})")
+    # last of them stands for that time, and _check_time still refuses a time that goes back
     data = data[np.append(data[1:, 0] != data[:-1, 0], True)]
     table = Table(zip(names, data.T.copy()))
     _check_time(table["time"], where=str(path))

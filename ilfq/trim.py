@@ -130,8 +130,8 @@ def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
 
     A locked code steps towards mid-rail and the nearer of the last two locked codes is kept. An unlocked
     code steps towards the frequency that its output shows, by as many codes as its offset spans: a
-    higher code adds tank capacitance, so an output above 4 x f_inj asks for a higher code. A locked code whose neighbour on the way to mid-rail
-    does not lock is kept.
+    higher code adds tank capacitance, so an output above 4 x f_inj asks for a higher code. A locked
+    code whose neighbour on the way to mid-rail does not lock is kept.
     """
     low, high = F_INJ_HZ
     if not low <= f_inj_hz <= high:
