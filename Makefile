@@ -4,12 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
+.PHONY: setup lock test unit signoff gds tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v klayout >/dev/null || { apt-get update -qq && apt-get install -y -qq klayout; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH; the project needs it for sign-off" >&2; exit 1; }
 
 # Main job: trim and lock at 11 GHz, typical corner, with a spectrum plot in build/lock/
@@ -22,8 +23,13 @@ test: setup unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
+	$(SIGNOFF) run signoff/ilfq_lpf.toml
 	$(SIGNOFF) run signoff/ilfq.toml
+
+# Layout of the PD, the loop filter and the OTA from source (kit PCells through KLayout), into build/gds/
+gds: setup
+	$(PYTHON) -m layout.gds --out build/gds
 
 # Device tables for sizing (generated, committed)
 tables: setup

@@ -1,0 +1,263 @@
+"""Draws the PD, the loop filter and the OTA (ilfq_pd, ilfq_lpf, ilfq_ota) into build/gds/.
+
+Devices are the kit's own PCells (layout/pcell.py, made one at a time by KLayout); placement and
+wiring are this script's. Every port is labelled on metal in the top cell.
+
+    python3 -m layout.gds [--out build/gds] [--cells ilfq_lpf ...]
+"""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+# GDS layer numbers of SG13G2 (the kit's sg13g2.map); pins are datatype 2, labels 25
+L = {
+    "activ": 1, "gatpoly": 5, "cont": 6, "metal1": 8, "psd": 14, "nwell": 31,
+    "via1": 19, "metal2": 10, "via2": 29, "metal3": 30, "via3": 49, "metal4": 50,
+    "via4": 66, "metal5": 67, "topvia1": 125, "topmetal1": 126,
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+# via size, space (the wider space of arrays over 3 x 3, V1.b1), and the enclosure kept by the metal below and above (kit rules V1, Vn, TV1)
+VIA_RULE = {
+    "via1": (0.19, 0.29, 0.05, 0.05), "via2": (0.19, 0.29, 0.05, 0.05),
+    "via3": (0.19, 0.29, 0.05, 0.05), "via4": (0.19, 0.29, 0.05, 0.05),
+    "topvia1": (0.42, 0.42, 0.10, 0.42),
+}
+MIN_WIDTH = {"metal1": 0.16, "metal2": 0.2, "metal3": 0.2, "metal4": 0.2, "metal5": 0.2,
+             "topmetal1": 1.64}
+GRID = 0.005
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1, datatype=0):
+    """One rectangle on a named layer, corners in um, snapped to the kit's 5 nm grid."""
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=L[layer], datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def vias(cell, via, x0, y0, x1, y1):
+    """Fills a rectangle with as many vias as fit at the kit's size and space, centred."""
+    size, space, _, _ = VIA_RULE[via]
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    for i in range(nx):
+        for j in range(ny):
+            vx = cx + (i - (nx - 1) / 2) * pitch
+            vy = cy + (j - (ny - 1) / 2) * pitch
+            rect(cell, via, vx - size / 2, vy - size / 2, vx + size / 2, vy + size / 2)
+
+
+def stack(cell, x0, y0, x1, y1, lo, hi):
+    """Metal on every level from lo to hi over one rectangle, with the vias between them."""
+    i0, i1 = METALS.index(lo), METALS.index(hi)
+    for k in range(i0, i1 + 1):
+        m = METALS[k]
+        w = max(MIN_WIDTH[m], min(x1 - x0, y1 - y0))
+        cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+        hx, hy = max(w, x1 - x0) / 2, max(w, y1 - y0) / 2
+        rect(cell, m, cx - hx, cy - hy, cx + hx, cy + hy)
+    for k in range(i0, i1):
+        via = VIAS[k]
+        enc = max(VIA_RULE[via][2], VIA_RULE[via][3])
+        vias(cell, via, x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+
+
+def wire(cell, layer, points, width):
+    """A Manhattan wire through the points, each segment extended by half its width at its ends."""
+    h = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa != xb and ya != yb:
+            raise ValueError(f"wire segment ({xa},{ya})-({xb},{yb}) is not Manhattan")
+        rect(cell, layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+
+def pin(cell, net, layer, x0, y0, x1, y1):
+    """A port: the metal, its pin shape and its label, on one layer of the top cell."""
+    rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, layer, x0, y0, x1, y1, datatype=2)
+    cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=L[layer],
+                         texttype=25))
+
+
+class Devices:
+    """The kit's PCells used by the cells, made once by KLayout and read back."""
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.specs = {}
+        self.cells = {}
+
+    def want(self, name, pcell, **params):
+        spec = (pcell, tuple(sorted((k, str(v)) for k, v in params.items())))
+        old = self.specs.get(name)
+        if old is not None and old != spec:
+            raise ValueError(f"device {name} asked for twice with other parameters")
+        self.specs[name] = spec
+        return name
+
+    def make(self):
+        todo = [[n, p, dict(kv)] for n, (p, kv) in sorted(self.specs.items())]
+        path = os.path.join(self.workdir, "pcells.json")
+        with open(path, "w") as f:
+            json.dump(todo, f)
+        env = dict(os.environ, KLAYOUT_PATH=KIT)
+        r = subprocess.run(["klayout", "-zz", "-r", os.path.join(HERE, "pcell.py"),
+                            "-rd", f"specs={path}", "-rd", f"out={self.workdir}"],
+                           env=env, capture_output=True, text=True, timeout=600)
+        if r.returncode != 0:
+            sys.stderr.write(r.stdout + r.stderr)
+            raise SystemExit("gds: KLayout failed to make the PCells")
+        for n, _, _ in todo:
+            lib = gdstk.read_gds(os.path.join(self.workdir, n + ".gds"))
+            cells = {c.name: c for c in lib.cells}
+            if n not in cells:
+                raise SystemExit(f"gds: PCell output {n}.gds has no cell {n}")
+            cell = cells[n]
+            # only the kit's drawing and pin layers; its own text labels name no net of ours
+            cell.remove(*cell.labels)
+            self.cells[n] = cell
+
+    def __getitem__(self, name):
+        return self.cells[name]
+
+
+def shapes(cell, layer, datatype=0):
+    """Bounding boxes of a device cell's shapes on one layer, without repeats, sorted by x then y."""
+    boxes = set()
+    for p in cell.polygons:
+        if p.layer == L[layer] and p.datatype == datatype:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            boxes.add((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(boxes)
+
+
+def place(top, dev, x, y, rotation=0, x_reflection=False):
+    """A reference to a device cell; returns a function that maps device points to the top cell."""
+    ref = gdstk.Reference(dev, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection)
+    top.add(ref)
+    import math
+    c, s = round(math.cos(rotation)), round(math.sin(rotation))
+
+    def at(px, py):
+        if x_reflection:
+            py = -py
+        return (x + c * px - s * py, y + s * px + c * py)
+
+    def box(b):
+        (ax, ay), (bx, by) = at(b[0], b[1]), at(b[2], b[3])
+        return (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
+
+    at.box = box
+    return at
+
+
+# ---------------------------------------------------------------- loop filter
+def lpf_devices(dev):
+    dev.want("lpf_r", "rppd", w="2u", l="0.5u", b="0")
+    dev.want("lpf_c", "cmim", w="2.6u", l="2.6u")
+    dev.want("ptap", "ptap1", w="1u", l="1u")
+
+
+def draw_lpf(dev):
+    """Two identical RC ladders side by side (R 100 ohm, C 10 fF, twice); bottom plates on VSS."""
+    path = gdstk.Cell("ilfq_lpf_path")
+    r, c = dev["lpf_r"], dev["lpf_c"]
+    rc = shapes(r, "metal1")          # the resistor's two contact heads, bottom then top
+    (rb, rt) = sorted(rc, key=lambda b: b[1])
+    pitch_r = 3.0                     # R2 above R1
+    place(path, r, 0, 0)
+    place(path, r, 0, pitch_r)
+    # node m: R1's top head to R2's bottom head
+    rect(path, "metal1", rb[0], rt[1], rb[2], pitch_r + rb[3])
+    # caps: MIM at x 4.1, C1 level with node m, C2 level with node out; M5 bottom plates joined
+    cx0 = 4.1
+    cw = 2.6
+    c1y, c2y = 0.4, 4.6
+    for cy in (c1y, c2y):
+        place(path, c, cx0, cy)
+    m5 = rect(path, "metal5", cx0 - 0.6 - 0.8, c1y - 0.6, cx0 - 0.6 + 0.01, c2y + cw + 0.6)
+    # each top plate out to the right on TopMetal1, down to Metal1 beside the plate
+    nodes = {c1y: rt[1] + 0.5 * (rt[3] - rt[1]), c2y: pitch_r + rt[1] + 0.15}
+    for cy, ny in nodes.items():
+        tx0 = cx0 + cw + 1.6
+        rect(path, "topmetal1", cx0 + 0.04, cy + 0.04, tx0 + 1.64, cy + cw - 0.04)
+        sy = cy + cw / 2
+        stack(path, tx0, sy - 0.82, tx0 + 1.64, sy + 0.82, "metal1", "topmetal1")
+        # Metal1 back to the resistor node at ny
+        wire(path, "metal1", [(tx0 + 0.3, sy), (tx0 + 0.3, ny), (rb[2] - 0.2, ny)], 0.3)
+    # VSS: the joined bottom plates down to Metal1 and the substrate tap below R1
+    vx0, vx1 = m5[0], m5[2] - 0.1
+    stack(path, vx0, c1y - 1.6, vx1, c1y - 0.6, "metal1", "metal5")
+    pt = place(path, dev["ptap"], vx0, c1y - 3.2)
+    ptm = pt.box(shapes(dev["ptap"], "metal1")[0])
+    rect(path, "metal1", ptm[0], ptm[1], max(ptm[2], vx1), c1y - 1.0)
+    ports = {
+        "in": (rb[0], rb[1], rb[2], rb[3]),
+        "out": (rt[0], pitch_r + rt[1], rt[2], pitch_r + rt[3]),
+        "vss": (ptm[0], ptm[1], ptm[2], ptm[3]),
+    }
+    return path, ports
+
+
+def lpf(dev):
+    top = gdstk.Cell("ilfq_lpf")
+    path, ports = draw_lpf(dev)
+    pitch = 14.0
+    for i, (a, b) in enumerate((("vdp", "fp"), ("vdn", "fn"))):
+        x = i * pitch
+        top.add(gdstk.Reference(path, (x, 0)))
+        p = ports
+        pin(top, a, "metal1", x + p["in"][0], p["in"][1], x + p["in"][2], p["in"][3])
+        pin(top, b, "metal1", x + p["out"][0], p["out"][1], x + p["out"][2], p["out"][3])
+    v = ports["vss"]
+    # the two paths' VSS taps joined on Metal1
+    rect(top, "metal1", v[0], v[1], pitch + v[2], v[1] + 0.5)
+    pin(top, "vss", "metal1", v[0], v[1], v[2], v[1] + 0.5)
+    return top, [path]
+
+
+DRAW = {"ilfq_lpf": (lpf_devices, lpf)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/gds")
+    ap.add_argument("--cells", nargs="*", default=sorted(DRAW))
+    a = ap.parse_args(argv)
+    unknown = [c for c in a.cells if c not in DRAW]
+    if unknown:
+        ap.error(f"no drawing for {unknown}")
+    os.makedirs(a.out, exist_ok=True)
+    with tempfile.TemporaryDirectory() as work:
+        dev = Devices(work)
+        for name in a.cells:
+            DRAW[name][0](dev)
+        dev.make()
+        for name in a.cells:
+            top, subs = DRAW[name][1](dev)
+            lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+            lib.add(top, *top.dependencies(True))
+            out = os.path.join(a.out, name + ".gds")
+            lib.write_gds(out)
+            (x0, y0), (x1, y1) = top.bounding_box()
+            print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um -> {out}")
+
+
+if __name__ == "__main__":
+    main()
