@@ -232,7 +232,206 @@ def lpf(dev):
     return top, [path]
 
 
-DRAW = {"ilfq_lpf": (lpf_devices, lpf)}
+# ---------------------------------------------------------------- OTA
+# One letter a ng=2 unit: X dummy, A and B the two halves of the pair (xm1, xm2) or of the mirror
+# (xm3, xm4), T the tail (xmt) and D its diode (xmd)
+OTA_PAIR = "XABBAABBAABBAX"
+OTA_TAIL = "XTTTTDTTTTX"
+
+
+def centroid(pattern, letter):
+    """Mean position of one letter's units in a row."""
+    at = [i for i, c in enumerate(pattern) if c == letter]
+    if not at:
+        raise ValueError(f"no unit {letter!r} in row {pattern!r}")
+    return sum(at) / len(at)
+
+
+def gate_contacts(left, right):
+    """Contact columns (x0, x1) centred between two limits, at the kit's 0.16 um size and 0.18 um space."""
+    size, space = 0.16, 0.18
+    if right - left < size - 1e-9:
+        raise ValueError(f"no room for a gate contact between {left} and {right}")
+    n = int((right - left - size) / (size + space) + 1e-9) + 1
+    x0 = (left + right - n * size - (n - 1) * space) / 2
+    return [(x0 + i * (size + space), x0 + i * (size + space) + size) for i in range(n)]
+
+
+def ota_devices(dev):
+    dev.want("ota_n", "nmos", w="10u", l="0.2u", ng="2")
+    dev.want("ota_p", "pmos", w="10u", l="0.2u", ng="2")
+    dev.want("ota_t", "nmos", w="10u", l="0.5u", ng="2")
+    dev.want("ota_rz", "rppd", w="4u", l="0.81u", b="0")
+    dev.want("ota_rt", "rppd", w="0.5u", l="9.5u", b="0")
+    dev.want("ota_cl", "cmim", w="70.5u", l="70.5u")
+    dev.want("ota_ptap", "ptap1", w="27u", l="1u")
+    dev.want("ota_ntap", "ntap1", w="27u", l="1u")
+
+
+def ota_unit(top, dev, x, y, letter, diode):
+    """One unit with its gate strap and contact pad below the channel (channel from y to y + 5)."""
+    place(top, dev, x, y)
+    s0, d, s1 = [(x + b[0], y + b[1], x + b[2], y + b[3]) for b in shapes(dev, "metal1")]
+    f0, f1 = shapes(dev, "gatpoly")
+    rect(top, "gatpoly", x + f0[0], y - 0.52, x + f1[2], y - 0.10)
+    # contacts kept clear of the source strips, which some rows extend past the strap
+    cols = gate_contacts(max(x + f0[0] + 0.07, s0[2] + 0.23), min(x + f1[2] - 0.07, s1[0] - 0.23))
+    for c0, c1 in cols:
+        rect(top, "cont", c0, y - 0.42, c1, y - 0.26)
+    pad = rect(top, "metal1", cols[0][0] - 0.05, y - 0.47, cols[-1][1] + 0.05, y - 0.21)
+    if letter == "X":
+        rect(top, "metal1", s0[0], y - 0.47, s1[2], y + 0.1)
+    elif letter in diode:
+        rect(top, "metal1", d[0], y - 0.3, d[2], y + 0.1)
+    return {"letter": letter, "s": (s0, s1), "d": d, "pad": pad, "xc": (pad[0] + pad[2]) / 2}
+
+
+def ota_row(top, dev, pattern, x0, y, pitch, diode=""):
+    return [ota_unit(top, dev, x0 + i * pitch, y, c, diode) for i, c in enumerate(pattern)]
+
+
+def strip_via(top, box, y0, y1):
+    """Metal1 to Metal2 on one source or drain strip, inside a bus from y0 to y1."""
+    xc = (box[0] + box[2]) / 2
+    stack(top, xc - 0.145, y0, xc + 0.145, y1, "metal1", "metal2")
+
+
+def gate_bus(top, units, letters, y, x_left):
+    """Metal2 bus at y (0.4 um) under a row, risen to from the pads of the units named."""
+    on = [u for u in units if u["letter"] in letters]
+    rect(top, "metal2", x_left, y - 0.2, on[-1]["xc"] + 0.3, y + 0.2)
+    for u in on:
+        rect(top, "metal1", u["xc"] - 0.1, y, u["xc"] + 0.1, u["pad"][1] + 0.1)
+        stack(top, u["xc"] - 0.145, y - 0.145, u["xc"] + 0.145, y + 0.145, "metal1", "metal2")
+
+
+def drain_bus(top, units, letters, y0, y1, sources=False):
+    """Metal2 bus over a row's channels, through to the drains (or sources) of the units named."""
+    live = [u for u in units if u["letter"] != "X"]
+    rect(top, "metal2", live[0]["s"][0][0] - 0.1, y0, live[-1]["s"][1][2] + 0.1, y1)
+    for u in live:
+        if u["letter"] in letters:
+            for box in (u["s"] if sources else (u["d"],)):
+                strip_via(top, box, y0, y1)
+
+
+def unit_gap(units, i):
+    """x midway between unit i - 1 and unit i of a row."""
+    return (units[i - 1]["s"][1][2] + units[i]["s"][0][0]) / 2
+
+
+def jumper(top, x, a, b):
+    """Metal3 from one Metal2 bus (y0, y1) to another at x."""
+    for y0, y1 in (a, b):
+        stack(top, x - 0.25, y0, x + 0.25, y1, "metal2", "metal3")
+    rect(top, "metal3", x - 0.25, min(a[0], b[0]), x + 0.25, max(a[1], b[1]))
+
+
+def ota(dev):
+    """Tail, pair and mirror as rows of ng=2 units, R_Z and the test resistor beside them, and C_L
+    as four MIMs below; VSS at the bottom of the rows, VDD at the top."""
+    from math import pi
+
+    top = gdstk.Cell("ilfq_ota")
+    pin_x = -1.6
+
+    # substrate ties under the tail and under the pair
+    taps = {}
+    for name, y in (("low", 0.0), ("mid", 8.2)):
+        t = place(top, dev["ota_ptap"], -1.0, y)
+        taps[name] = t.box(shapes(dev["ota_ptap"], "metal1")[0])
+    for x0, x1 in ((taps["low"][0], taps["low"][0] + 0.5), (taps["low"][2] - 0.5, taps["low"][2])):
+        rect(top, "metal1", x0, taps["low"][1], x1, taps["mid"][3])
+
+    # tail: xmd among the eight xmt units, iota bus below, tail bus over the channels
+    ty = 2.6
+    tail = ota_row(top, dev["ota_t"], OTA_TAIL, 0.0, ty, 2.3, diode="D")
+    for u in tail:
+        for s in u["s"]:
+            rect(top, "metal1", s[0], taps["low"][3] - 0.1, s[2], s[1] + 0.1)
+    gate_bus(top, tail, "TD", ty - 1.05, pin_x)
+    tail_bus = (ty + 3.9, ty + 4.7)
+    drain_bus(top, tail, "T", *tail_bus)
+
+    # input pair, ABBA with a dummy at each end; both drain buses beside the tail bus, alike
+    py = 12.2
+    x_pair = 0.75
+    pair = ota_row(top, dev["ota_n"], OTA_PAIR, x_pair, py, 1.7)
+    gate_bus(top, pair, "A", py - 1.05, pin_x)
+    # the two input buses 0.6 um apart, because their coupling loads the PD outputs twice over
+    gate_bus(top, pair, "B", py - 2.05, pin_x)
+    for u in pair:
+        if u["letter"] == "X":
+            rect(top, "metal1", u["xc"] - 0.1, taps["mid"][3] - 0.1, u["xc"] + 0.1, u["pad"][1] + 0.1)
+    vctrl_bus = (py + 0.35, py + 0.95)
+    pair_tail = (py + 1.9, py + 3.1)
+    x_bus = (py + 4.05, py + 4.65)
+    drain_bus(top, pair, "B", *vctrl_bus)
+    drain_bus(top, pair, "AB", *pair_tail, sources=True)
+    drain_bus(top, pair, "A", *x_bus)
+    for i in (3, 11):
+        jumper(top, unit_gap(pair, i), tail_bus, pair_tail)
+
+    # mirror, the same pattern over the pair; xm3's drains straight to their gate pads
+    my = 18.6
+    mirror = ota_row(top, dev["ota_p"], OTA_PAIR, x_pair, my, 1.7, diode="A")
+    gate_bus(top, mirror, "AB", my - 1.05, mirror[1]["xc"] - 0.3)
+    mirror_vctrl = (my + 0.35, my + 0.95)
+    drain_bus(top, mirror, "B", *mirror_vctrl)
+    jumper(top, unit_gap(pair, 6), x_bus, (my - 1.25, my - 0.85))
+    jumper(top, unit_gap(pair, 8), vctrl_bus, mirror_vctrl)
+    t = place(top, dev["ota_ntap"], -1.0, my + 6.0)
+    ntap = t.box(shapes(dev["ota_ntap"], "metal1")[0])
+    for u in mirror:
+        for s in u["s"]:
+            rect(top, "metal1", s[0], s[3] - 0.1, s[2], ntap[1] + 0.1)
+    rect(top, "nwell", -1.6, my - 0.9, 26.6, my + 7.5)
+
+    # VCTRL out to the test resistor and R_Z on the right
+    yc = (vctrl_bus[0] + vctrl_bus[1]) / 2
+    rt = place(top, dev["ota_rt"], 27.5, yc + 0.28)
+    rt_low, rt_high = [rt.box(b) for b in sorted(shapes(dev["ota_rt"], "metal1"), key=lambda b: b[1])]
+    rz = place(top, dev["ota_rz"], 30.74, yc - 2.0, rotation=pi / 2)
+    rz_left, rz_right = sorted([rz.box(b) for b in shapes(dev["ota_rz"], "metal1")])
+    rect(top, "metal2", pair[-2]["s"][1][2], vctrl_bus[0], rz_left[2], vctrl_bus[1])
+    rx = (rt_low[0] + rt_low[2]) / 2
+    stack(top, rx - 0.145, yc - 0.145, rx + 0.145, yc + 0.145, "metal1", "metal2")
+    stack(top, rz_left[0], rz_left[1], rz_left[2], rz_left[3], "metal1", "metal2")
+
+    # node z: R_Z's far head up to TopMetal1 and down onto the MIM array
+    zx0, zx1 = rz_right[2] + 0.8, rz_right[2] + 4.8
+    zy0, zy1 = yc - 2.0, yc + 2.0
+    rect(top, "metal1", rz_right[0], rz_right[1], zx0 + 0.5, rz_right[3])
+    stack(top, zx0, zy0, zx1, zy1, "metal1", "topmetal1")
+
+    # C_L: four MIMs on one Metal5 bottom plate (VSS), top plates joined across the middle
+    pitch = 72.5
+    ax, ay = -0.4, -3.5 - 70.5 - pitch
+    for i in range(2):
+        for j in range(2):
+            place(top, dev["ota_cl"], ax + i * pitch, ay + j * pitch)
+    rect(top, "metal5", ax - 0.6, ay - 0.6, ax + pitch + 71.1, ay + pitch + 71.1)
+    rect(top, "topmetal1", ax + 1.0, ay + 69.0, ax + pitch + 69.5, ay + pitch + 1.5)
+    rect(top, "topmetal1", zx0, ay + pitch + 69.0, zx1, zy1)
+
+    # VSS: the lower tie's Metal1 down to the bottom plate
+    rect(top, "metal1", 0.0, -2.6, 24.0, taps["low"][1] + 0.4)
+    rect(top, "metal5", 0.0, -3.5, 24.0, -0.9)
+    for x0 in (1.0, 10.5, 20.0):
+        stack(top, x0, -2.6, x0 + 3.0, -0.9, "metal1", "metal5")
+
+    pin(top, "vss", "metal1", 0.0, -0.5, 3.0, 0.4)
+    pin(top, "vdd", "metal1", 0.0, ntap[1], 3.0, ntap[3])
+    pin(top, "iota", "metal2", pin_x, ty - 1.25, pin_x + 1.0, ty - 0.85)
+    pin(top, "inp", "metal2", pin_x, py - 1.25, pin_x + 1.0, py - 0.85)
+    pin(top, "inn", "metal2", pin_x, py - 2.25, pin_x + 1.0, py - 1.85)
+    pin(top, "vctrl", "metal2", pair[-1]["s"][1][2] + 0.5, vctrl_bus[0], pair[-1]["s"][1][2] + 1.5,
+        vctrl_bus[1])
+    pin(top, "vtest", "metal1", rt_high[0] - 0.27, rt_high[1], rt_high[2] + 0.27, rt_high[3] + 0.7)
+    return top, []
+
+
+DRAW = {"ilfq_lpf": (lpf_devices, lpf), "ilfq_ota": (ota_devices, ota)}
 
 
 def main(argv=None):
