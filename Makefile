@@ -25,6 +25,7 @@ unit:
 
 signoff: gds
 	$(SIGNOFF) run signoff/ilfq_lpf.toml
+	$(SIGNOFF) run signoff/ilfq_ota.toml
 	$(SIGNOFF) run signoff/ilfq.toml
 
 # Layout of the PD, the loop filter and the OTA from source (kit PCells through KLayout), into build/gds/
