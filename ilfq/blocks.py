@@ -1,6 +1,7 @@
 """Block benches at one corner: the PD null against the injector's in-phase point, and the VCO tuning."""
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,11 +16,26 @@ F_INJ = 2.75e9
 CELLS = ["ilfq_vco", "ilfq_inj", "ilfq_pd", "ilfq_lpf", "ilfq_ota", "ilfq_bias"]
 
 
+def cell_file(cell):
+    """A cell's schematic, or its extraction in build/extracted/ where ILFQ_EXTRACTED names the cell
+    (a comma-separated list, for runs on the drawn cells); a named extraction that is missing fails."""
+    extracted = [c for c in os.environ.get("ILFQ_EXTRACTED", "").split(",") if c]
+    unknown = set(extracted) - set(CELLS)
+    if unknown:
+        raise ngspice.SimulationError(f"ILFQ_EXTRACTED names no cell of the macro: {sorted(unknown)}")
+    if cell in extracted:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.exists():
+            raise ngspice.SimulationError(f"no extraction of {cell} at {path}; run signoff extract")
+        return path
+    return ROOT / "cells" / f"{cell}.spice"
+
+
 def deck(bench, corner, overrides):
     """A bench deck with the kit's models, the cells as files, and parameter overrides at its end."""
     body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
     body = re.sub(r"(?m)^\.include \.\./cells/\S+\n", "", body)
-    cells = "\n".join(f".include {ROOT}/cells/{cell}.spice" for cell in CELLS)
+    cells = "\n".join(f".include {cell_file(cell)}" for cell in CELLS)
     params = "\n".join(f".param {name}={value}" for name, value in overrides.items())
     return (f"* {bench}\n{ngspice.kit_header(corner)}.include {ROOT}/models/inductor3.spice\n{cells}\n"
             + body.replace("\n.end\n", f"\n{params}\n.end\n"))

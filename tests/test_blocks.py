@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ilfq import blocks, ngspice  # noqa: E402
 from ilfq.blocks import injection_phase_deg, zero_crossing  # noqa: E402
 
 THETA = np.arange(-180, 180, 15.0)
@@ -72,3 +73,25 @@ def test_a_late_pulse_reads_with_its_sign(late_deg):
 def test_no_current_fails():
     with pytest.raises(ValueError, match="no tone-rate"):
         injection_phase_deg(GRID, 0 * GRID, outp(), F_INJ)
+
+
+def test_extracted_cells_replace_their_schematics(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "ilfq_lpf.spice").write_text("* drawn\n")
+    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_lpf")
+    assert blocks.cell_file("ilfq_lpf") == tmp_path / "build" / "extracted" / "ilfq_lpf.spice"
+    assert blocks.cell_file("ilfq_pd") == tmp_path / "cells" / "ilfq_pd.spice"
+
+
+def test_a_named_extraction_that_is_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_pd")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.cell_file("ilfq_pd")
+
+
+def test_an_unknown_cell_name_fails(monkeypatch):
+    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_nokit")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.cell_file("ilfq_pd")
