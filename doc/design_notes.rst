@@ -451,6 +451,11 @@ null its polarity makes stable (the old wiring locked too, at the injection's an
 budget does not describe what the transistors do. The model of the next stage has to include that
 phase lock. The budget was run at tt only, with C_L at 60 pF. With 30 pF the path lags about 3 to 5
 degrees more at the beat (loop-ac: 97 to 102 degrees at 10 GHz and 102 to 109 degrees at 12 GHz over
-tt, slow and fast), so K stays negative and the prediction stays at zero. A budget run at tt, slow and
-fast was started on the present cells and stopped unfinished to leave the cores to the pull-in record,
-so slow and fast are listed as not run.
+tt, slow and fast), so K stays negative and the prediction stays at zero.
+
+The budget on the present cells at tt, slow and fast (``make budget``, records/budget.txt, schematic)
+bears this out. The lag with sampling is 97 to 102 degrees at 10 GHz and 102 to 109 degrees at 12 GHz,
+so K lies between -0.25 and +0.10 %. The offset at 4 sigma is 16 to 20 mV, and its cost in pull-in
+(7 to 21 %) exceeds the square-root term everywhere, so the predicted pull-in is zero at every corner
+and band. The lock range with the control held now has figures at every point (0.06 to 0.25 %), below
+the 0.30 to 0.40 % target, and at fast, 10 GHz it is 0.06 %. V_pk at fast is 57 mV against 120 mV.
