@@ -8,7 +8,9 @@ wiring are this script's. Every port is labelled on metal in the top cell.
 
 import argparse
 import json
+import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -129,8 +131,10 @@ class Devices:
             if n not in cells:
                 raise SystemExit(f"gds: PCell output {n}.gds has no cell {n}")
             cell = cells[n]
-            # only the kit's drawing and pin layers; its own text labels name no net of ours
-            cell.remove(*cell.labels)
+            # only the kit's drawing and pin layers; its own text labels name no net of ours. An HBT
+            # keeps its text layer (63), because the DRC deck knows the device and its emitter by it
+            hbt = any(label.text.startswith("npn") for label in cell.labels)
+            cell.remove(*[label for label in cell.labels if not (hbt and label.layer == 63)])
             self.cells[n] = cell
 
     def __getitem__(self, name):
@@ -232,7 +236,244 @@ def lpf(dev):
     return top, [path]
 
 
-DRAW = {"ilfq_lpf": (lpf_devices, lpf)}
+# ---------------------------------------------------------------- phase detector
+# rppd sizes (w, l) in um, straight, as in cells/ilfq_pd.spice
+PD_RES = {
+    "pd_rload": (4, 36.9), "pd_rc": (1, 2.06), "pd_rl": (2, 0.67), "pd_rg": (0.5, 9.5),
+    "pd_rr1": (0.5, 8.65), "pd_rr2": (0.5, 27.2), "pd_rgate": (0.5, 19), "pd_rb1": (0.5, 10.5),
+    "pd_rb2": (0.5, 40),
+}
+PD_CAPS = {"pd_cin": 18.3, "pd_c115": 11.5, "pd_c10": 10, "pd_cs": 26, "pd_cr2": 30}
+
+
+def pd_devices(dev):
+    dev.want("pd_sw", "nmos", w="44u", l="0.18u", ng="8")
+    dev.want("pd_ms", "nmos", w="20u", l="0.5u", ng="4")
+    dev.want("pd_md", "nmos", w="2u", l="0.5u", ng="1")
+    dev.want("pd_npn", "npn13G2", Nx="1")
+    for name, (w, l) in PD_RES.items():
+        dev.want(name, "rppd", w=f"{w}u", l=f"{l}u", b="0")
+    for name, side in PD_CAPS.items():
+        dev.want(name, "cmim", w=f"{side}u", l=f"{side}u")
+    dev.want("ptap", "ptap1", w="1u", l="1u")
+
+
+def resistor(cell, dev, name, x, y, across=False):
+    """An rppd with its body's lower-left corner at (x, y), upright or lying (across).
+
+    Returns its two Metal1 heads: bottom then top, or left then right when lying.
+    """
+    r = dev[name]
+    if across:
+        # turned a quarter clockwise, so the body runs from x to the right
+        at = place(cell, r, x, y + PD_RES[name][0], rotation=-math.pi / 2)
+    else:
+        at = place(cell, r, x, y)
+    heads = [at.box(b) for b in shapes(r, "metal1")]
+    return sorted(heads, key=lambda b: (b[0], b[1]) if across else (b[1], b[0]))
+
+
+def mim(cell, dev, name, x, y):
+    """A cmim with its MIM's lower-left corner at (x, y); returns its plate and top-plate boxes.
+
+    The top plate's inset follows the Vmim grid, so it differs from one size to the next.
+    """
+    at = place(cell, dev[name], x, y)
+    return {"m5": at.box(shapes(dev[name], "metal5")[0]), "tm1": at.box(shapes(dev[name], "topmetal1")[0])}
+
+
+def island(cell, x0, y0):
+    """A 1.64 um square stack from TopMetal1 down to Metal1, where a top plate's tab lands."""
+    stack(cell, x0, y0, x0 + 1.64, y0 + 1.64, "metal1", "topmetal1")
+
+
+def via1_on(cell, xc, yc, along="y"):
+    """One Via1 with its Metal1 and Metal2 pads, the end cap along x or y."""
+    ex, ey = (0.05, 0.01) if along == "x" else (0.01, 0.05)
+    rect(cell, "via1", xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+    rect(cell, "metal1", xc - 0.095 - ex, yc - 0.095 - ey, xc + 0.095 + ex, yc + 0.095 + ey)
+    rect(cell, "metal2", xc - 0.095 - ex, yc - 0.095 - ey, xc + 0.095 + ex, yc + 0.095 + ey)
+
+
+def poly_contact(cell, xc, yc):
+    rect(cell, "cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+
+
+def pd_side(top, dev, s):
+    """One PD path, s = -1 for the left (xmp) and +1 for the right (xmn).
+
+    It is drawn in u, the distance from the axis, so the two paths are mirror images. Returns the
+    gate resistor's heads and the gate cap's boxes.
+    """
+    def box(layer, u0, y0, u1, y1):
+        return rect(top, layer, s * u0, y0, s * u1, y1)
+
+    # switch, 8 fingers; its outer edge at u 8.53 and its sources and drains on strips 0.56 apart
+    outer = 8.53
+    if s < 0:
+        place(top, dev["pd_sw"], -outer, 0)
+    else:
+        place(top, dev["pd_sw"], outer, 0, rotation=math.pi, x_reflection=True)
+    strips = [outer - 0.15 - 0.56 * j for j in range(9)]
+    fingers = [outer - 0.43 - 0.56 * k for k in range(8)]
+
+    # drains: the four inner strips up into a bar under the load's head
+    for u in strips[1::2]:
+        box("metal1", u - 0.08, 5.5, u + 0.08, 5.68)
+    box("metal1", strips[7] - 0.08, 5.68, strips[1] + 0.08, 6.37)
+
+    # sources: Via1 on the five strips, onto the collector bar at y 3.18
+    for u in strips[0::2]:
+        via1_on(top, s * u, 3.18)
+
+    # gates: a poly bar under the fingers, contacted at each finger, Metal1 out to the gate cap
+    box("gatpoly", fingers[-1] - 0.18, -0.5, fingers[0] + 0.18, -0.18)
+    for u in fingers:
+        poly_contact(top, s * u, -0.34)
+    box("metal1", fingers[-1] - 0.13, -0.47, 12.3, -0.21)
+
+    # load, its bottom head on the drain bar, under the bypass cap of its common node
+    resistor(top, dev, "pd_rload", -8.14 if s < 0 else 4.14, 6.5)
+    # gate resistor beside the switch, its bottom head on the gate bar
+    rgate = resistor(top, dev, "pd_rgate", -10.4 if s < 0 else 9.9, 0)
+    # gate cap; its bottom plate (the gate) comes down a stack below the MIM onto the gate bar
+    cap = mim(top, dev, "pd_c115", -23.4 if s < 0 else 11.9, 0.7)
+    stack(top, min(s * 10.9, s * 12.3), -1.2, max(s * 10.9, s * 12.3), 0.2, "metal1", "metal5")
+    return rgate, cap
+
+
+def pd(dev):
+    top = gdstk.Cell("ilfq_pd")
+    paths = {side: pd_side(top, dev, s) for s, side in ((-1, "p"), (1, "n"))}
+
+    # replica on the axis between the switches; its collector bar feeds both switches' sources
+    place(top, dev["pd_npn"], 0, 2.0)
+    # the PCell's Metal1 encloses its contact bars by 0.04 um, under the deck's 0.05 (CntB.h1)
+    rect(top, "metal1", -0.925, 3.0, 0.925, 3.33)
+    rect(top, "metal1", -0.975, 0.73, 0.975, 0.99)
+    for x in (-0.41, 0, 0.41):
+        via1_on(top, x, 3.18, along="x")
+    rect(top, "metal2", -8.535, 3.03, 8.535, 3.33)
+
+    # sampling loads' common node: both top heads, the bypass cap's tab and the 600 ohm from VDD
+    rect(top, "metal1", -8.12, 43.53, 8.12, 44.84)
+    mim(top, dev, "pd_cr2", -15, 13.7)
+    rect(top, "topmetal1", -0.82, 42.5, 0.82, 46.19)
+    island(top, -0.82, 44.55)
+    rc = resistor(top, dev, "pd_rc", -3.56, 45.2, across=True)
+    rect(top, "metal1", rc[1][0], rc[1][1], -0.5, rc[1][3])
+
+    # switch gate bias: divider and bypass cap at the top left
+    mim(top, dev, "pd_c10", -26.2, 33.7)
+    rect(top, "topmetal1", -21.52, 42.5, -19.88, 46.19)
+    island(top, -21.52, 44.55)
+    rb1 = resistor(top, dev, "pd_rb1", -19.3, 45.69, across=True)
+    rect(top, "metal1", -20.2, rb1[0][1], rb1[0][2], rb1[0][3])
+    rect(top, "metal1", rb1[1][0], rb1[1][1], rc[0][2], rb1[1][3])
+    pin(top, "vdd", "metal1", -7.5, rb1[1][1], -5.0, rb1[1][3])
+    rb2 = resistor(top, dev, "pd_rb2", -26.3, 4.0)
+    rect(top, "metal1", rb2[1][0], rb2[1][1], -21.0, 44.75)
+    # both gate resistors' top heads on one Metal2 line, and up to the divider
+    for side in "pn":
+        head = paths[side][0][1]
+        via1_on(top, (head[0] + head[2]) / 2, (head[1] + head[3]) / 2, along="x")
+    rect(top, "metal2", -21.0, 19.13, 10.35, 19.43)
+    rect(top, "metal2", -21.0, 19.13, -20.4, 44.7)
+
+    # replica base bias: divider from VBB and bypass cap at the top right
+    mim(top, dev, "pd_c10", 16.2, 33.7)
+    rect(top, "topmetal1", 19.88, 42.5, 21.52, 46.19)
+    island(top, 19.88, 44.55)
+    rr1 = resistor(top, dev, "pd_rr1", 10.6, 45.69, across=True)
+    rect(top, "metal1", rr1[1][0], rr1[1][1], 20.2, rr1[1][3])
+    rect(top, "metal1", 8.6, rr1[0][1], rr1[0][2], rr1[0][3])
+    pin(top, "vbb", "metal1", 8.6, rr1[0][1], 9.6, rr1[0][3])
+    rr2 = resistor(top, dev, "pd_rr2", 25.3, 16.9)
+    rect(top, "metal1", 21.0, rr2[1][1], rr2[1][2], 44.75)
+
+    # VSS: plates joined on Metal5 down both sides, with stacks to the substrate taps
+    rect(top, "metal5", -26.8, 2.5, -25.4, 33.2)
+    stack(top, -26.8, 2.5, -25.4, 3.9, "metal1", "metal5")
+    tap = place(top, dev["ptap"], -26.6, 0.8)
+    tm = tap.box(shapes(dev["ptap"], "metal1")[0])
+    rect(top, "metal1", tm[0], tm[1], tm[2], 2.6)
+    pin(top, "vss", "metal1", *tm)
+    rect(top, "metal5", 24.9, -2.1, 26.3, 33.2)
+    stack(top, 24.9, 15.9, 26.3, 17.3, "metal1", "metal5")
+
+    # input coupling, lag cap and the replica's emitter bypass in the bottom row
+    cin = mim(top, dev, "pd_cin", -31.6, -22.9)
+    mim(top, dev, "pd_c115", -11.8, -14.1)
+    mim(top, dev, "pd_cs", 0.9, -28.6)
+    rect(top, "metal5", 0.0, -14.7, 0.6, -2.0)
+    # lag cap's top plate (the base, g) and the bypass cap's (the emitter, sr) up beside the replica
+    rect(top, "topmetal1", -2.02, -3.5, -0.38, -0.11)
+    island(top, -2.02, -1.75)
+    rect(top, "topmetal1", 1.3, -3.5, 2.94, -0.11)
+    island(top, 1.3, -1.75)
+    rect(top, "metal1", -0.975, -0.3, -0.55, 0.98)
+    rect(top, "metal2", 0.45, 0.3, 0.925, 1.4)
+    rect(top, "metal2", 0.45, 0.3, 2.94, 0.75)
+    rect(top, "metal2", 1.3, -0.3, 2.94, 0.75)
+    # lag resistor between the input cap's plate and the base
+    rl = resistor(top, dev, "pd_rl", -5.2, -3.3, across=True)
+    rect(top, "metal1", rl[1][0], -1.75, -2.02, rl[1][3])
+    stack(top, -14.9, -4.1, -13.3, -2.9, "metal1", "metal5")
+    rect(top, "metal1", -14.9, -3.3, rl[0][2], -2.9)
+    # base feed from VBR, whose wire comes down the right side on Metal3, clear of the gate cap
+    rg = resistor(top, dev, "pd_rg", -1.6, -12.9)
+    rect(top, "metal1", rg[1][0], rg[1][1], rg[1][2], -1.75)
+    stack(top, *rg[0], "metal1", "metal3")
+    rect(top, "metal2", rg[0][0], -13.6, rg[0][2], rg[0][3])
+    rect(top, "metal3", rg[0][0], -13.4, 27.3, -13.0)
+    rect(top, "metal3", 26.9, -13.4, 27.3, 45.3)
+    rect(top, "metal3", 21.0, 44.7, 27.3, 45.3)
+
+    # bias mirror under the emitter's bypass cap: xms (4 fingers) and its diode xmd on one poly bar
+    place(top, dev["pd_ms"], 2.0, -9.0)
+    place(top, dev["pd_md"], 6.3, -9.0)
+    for j in (1, 3):
+        x = 2.15 + 0.88 * j
+        rect(top, "metal1", x - 0.08, -4.0, x + 0.08, -3.6)
+    rect(top, "metal1", 2.3, -3.6, 4.87, -3.3)
+    rect(top, "metal1", 2.3, -3.6, 2.7, -1.5)
+    rect(top, "gatpoly", 2.34, -9.5, 8.1, -9.18)
+    poly_contact(top, 7.85, -9.34)
+    rect(top, "metal1", 7.25, -9.47, 7.98, -9.21)
+    rect(top, "metal1", 7.25, -9.21, 7.41, -9.0)
+    pin(top, "ipd", "metal1", 7.25, -9.47, 7.98, -9.21)
+    for x in (2.15, 3.91, 5.67, 6.45):
+        rect(top, "metal1", x - 0.08, -9.9, x + 0.08, -9.0)
+    rect(top, "metal1", 0.0, -10.2, 6.53, -9.9)
+    stack(top, 0.0, -10.7, 0.6, -9.7, "metal1", "metal5")
+    mtap = place(top, dev["ptap"], 2.0, -11.6)
+    mm = mtap.box(shapes(dev["ptap"], "metal1")[0])
+    rect(top, "metal1", mm[0], mm[3] - 0.1, mm[2], -10.1)
+
+    # ports: the outputs on the drain bars, the tank and tone on their caps' top plates
+    for s, net in ((-1, "vdp"), (1, "vdn")):
+        pin(top, net, "metal1", min(s * 4.38, s * 7.90), 5.68, max(s * 4.38, s * 7.90), 6.37)
+    for side, net in (("p", "outp"), ("n", "outn")):
+        pin(top, net, "topmetal1", *paths[side][1]["tm1"])
+    pin(top, "inj", "topmetal1", *cin["tm1"])
+    return top, []
+
+
+DRAW = {"ilfq_lpf": (lpf_devices, lpf), "ilfq_pd": (pd_devices, pd)}
+
+
+def drawn_schematic(name, out):
+    """The cell's schematic for LVS, next to its GDS: cells/NAME.spice without its estimated wire loads.
+
+    The kit's cparasitic loads stay in the schematic for the runs that simulate it, but LVS refuses
+    ideal elements, and the extraction has the real wiring in their place.
+    """
+    source = os.path.join(os.path.dirname(HERE), "cells", name + ".spice")
+    with open(source) as f:
+        lines = f.read().splitlines()
+    kept = [line for line in lines if not re.match(r"(?i)^x\S*(\s+\S+){2}\s+cparasitic\b", line)]
+    with open(os.path.join(out, name + ".spice"), "w") as f:
+        f.write("\n".join(kept) + "\n")
 
 
 def main(argv=None):
@@ -257,6 +498,7 @@ def main(argv=None):
             lib.write_gds(out)
             (x0, y0), (x1, y1) = top.bounding_box()
             print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um -> {out}")
+            drawn_schematic(name, a.out)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,186 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ilfq import pd_null  # noqa: E402
+from ilfq.measure import Table  # noqa: E402
+
+THETA = np.arange(-180, 180, 15.0)
+
+
+def wrapped(degrees):
+    return (np.asarray(degrees) + 180) % 360 - 180
+
+
+# --- null, in-phase point and K_PD ---------------------------------------------------------------
+
+def test_null_and_in_phase_point_of_clean_curves():
+    # VDN-VDP falls through zero at -30 degrees, the injector's phase at -40
+    vd = 0.1 * np.sin(np.radians(-30 - THETA))
+    angle = wrapped(-40 - THETA)
+    found = pd_null.null_figures(THETA, vd, angle)
+    assert found["pd_null_deg"] == pytest.approx(-30, abs=0.5)
+    assert found["injector_in_phase_deg"] == pytest.approx(-40, abs=0.1)
+    assert found["null_error_deg"] == pytest.approx(10, abs=0.5)
+
+
+def test_kpd_is_the_slope_at_the_null_in_mv_per_rad():
+    # a 100 mV sine has 100 mV/rad at its zero; the 15 degree central difference reads 1.1 % low
+    vd = 0.1 * np.sin(np.radians(-30 - THETA))
+    found = pd_null.null_figures(THETA, vd, wrapped(-40 - THETA))
+    assert found["kpd_mv_per_rad"] == pytest.approx(100 * np.sin(np.radians(15)) / np.radians(15), rel=1e-3)
+    assert found["vpk_mv"] == pytest.approx(100, rel=0.02)
+
+
+def test_an_early_null_reads_negative():
+    vd = 0.1 * np.sin(np.radians(-50 - THETA))
+    found = pd_null.null_figures(THETA, vd, wrapped(-40 - THETA))
+    assert found["null_error_deg"] == pytest.approx(-10, abs=0.5)
+
+
+def test_crossed_outputs_move_the_null_half_a_turn():
+    vd = -0.1 * np.sin(np.radians(-30 - THETA))
+    found = pd_null.null_figures(THETA, vd, wrapped(-40 - THETA))
+    assert found["pd_null_deg"] == pytest.approx(150, abs=0.5)
+    assert abs(found["null_error_deg"]) == pytest.approx(170, abs=0.5)
+
+
+def test_a_null_near_half_a_turn_is_found_across_the_wrap():
+    vd = 0.1 * np.sin(np.radians(172 - THETA))
+    found = pd_null.null_figures(THETA, vd, wrapped(170 - THETA))
+    assert found["pd_null_deg"] == pytest.approx(172, abs=0.5)
+    assert found["null_error_deg"] == pytest.approx(2, abs=0.5)
+
+
+def test_a_flat_output_has_no_null():
+    with pytest.raises(ValueError):
+        pd_null.null_figures(THETA, np.full(24, 0.05), wrapped(-40 - THETA))
+
+
+def test_a_short_or_broken_sweep_fails():
+    vd, angle = 0.1 * np.sin(np.radians(-30 - THETA)), wrapped(-40 - THETA)
+    with pytest.raises(ValueError, match="one turn"):
+        pd_null.null_figures(THETA[:-1], vd[:-1], angle[:-1])
+    vd[3] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        pd_null.null_figures(THETA, vd, angle)
+
+
+# --- one point's waveforms -----------------------------------------------------------------------
+
+F_INJ = 2.75e9
+
+
+def waves(stop=20e-9, offset_mv=7.0):
+    time = np.linspace(0, stop, 40001)
+    trough = 0.5 / (4 * F_INJ)
+    pulse = 1e-3 * np.exp(-(((time - trough + 0.5 / F_INJ) % (1 / F_INJ) - 0.5 / F_INJ) / 8e-12) ** 2)
+    return Table(time=time, **{"v(vdp)": np.full_like(time, 0.83), "v(vdn)": np.full_like(time, 0.83 + offset_mv / 1e3),
+                               "ic": pulse, "v(outp)": 1.2 + 0.2 * np.cos(2 * np.pi * 4 * F_INJ * time),
+                               "icr": np.full_like(time, 200e-6)})
+
+
+def test_a_point_reads_the_output_phase_and_replica_current():
+    vd, angle, replica = pd_null.point_figures(waves(), F_INJ)
+    assert vd == pytest.approx(7e-3, rel=1e-6)
+    assert angle == pytest.approx(0, abs=1)
+    assert replica == pytest.approx(200e-6)
+
+
+def test_a_run_that_stops_early_fails():
+    with pytest.raises(pd_null.measure.MeasureError):
+        pd_null.point_figures(waves(stop=15e-9), F_INJ)
+
+
+# --- deck and netlist ----------------------------------------------------------------------------
+
+TEMPLATE = """* pd_null: title
+.include ../cells/ilfq_inj.spice
+.include ../cells/ilfq_pd.spice
+.param theta=0
+vdd vdd 0 {vdd}
+.tran 1p 20n
+.end
+"""
+
+
+def test_the_deck_takes_the_header_and_netlist_and_ends_with_the_overrides():
+    deck = pd_null.build_deck(TEMPLATE, Path("/h/header.spice"), Path("/w/cells.spice"), {"theta": -45, "finj": 2.75e9})
+    lines = deck.splitlines()
+    assert lines[0] == "* pd_null: title"
+    assert lines[1:3] == ['.include "/h/header.spice"', '.include "/w/cells.spice"']
+    assert "../cells" not in deck
+    assert lines[-2:] == [".param theta=-45 finj=2750000000", ".end"]
+
+
+def test_a_deck_without_cell_includes_or_end_is_refused():
+    with pytest.raises(pd_null.BenchError, match="include"):
+        pd_null.build_deck("* t\n.tran 1p 1n\n.end\n", "h", "n", {})
+    with pytest.raises(pd_null.BenchError, match=".end"):
+        pd_null.build_deck("* t\n.include ../cells/ilfq_pd.spice\n.tran 1p 1n\n", "h", "n", {})
+
+
+SCHEMATIC = """* cell
+.subckt ilfq_pd vdd vss inj
+xqr sx g sr vss npn13G2 Nx=1 selft=0
++ dtemp=0.7
+xrl a g vss rppd w=2u l=0.67u
+.ends ilfq_pd
+"""
+
+EXTRACTED = """* ilfq_pd, extracted by Magic
+.subckt ilfq_pd vdd vss inj
+X0 a g vss rppd l=0.67u w=2u
+Xqr sx g sr vss npn13g2 nx=1
+.ends ilfq_pd
+.subckt other a b
+xqr a b b b npn13g2 nx=1
+.ends other
+"""
+
+
+def test_thermal_settings_are_read_across_continuation_lines():
+    assert pd_null.thermal_settings(SCHEMATIC) == {"xqr": {"selft": "0", "dtemp": "0.7"}}
+
+
+def test_the_extracted_replica_gets_the_schematic_thermal_settings_back():
+    text = pd_null.restore_thermal(EXTRACTED, pd_null.thermal_settings(SCHEMATIC))
+    assert "Xqr sx g sr vss npn13g2 nx=1 selft=0 dtemp=0.7" in text.splitlines()
+    # another cell's device of the same name, and the other devices, stay as they were
+    assert "xqr a b b b npn13g2 nx=1" in text.splitlines()
+    assert "X0 a g vss rppd l=0.67u w=2u" in text.splitlines()
+
+
+def test_a_replica_that_has_them_is_left_alone():
+    schematic_cells = SCHEMATIC.replace("+ dtemp=0.7\n", "")
+    once = pd_null.restore_thermal(SCHEMATIC, pd_null.thermal_settings(schematic_cells))
+    assert once.count("selft=") == 1
+
+
+def test_a_netlist_without_the_replica_is_refused():
+    with pytest.raises(pd_null.BenchError, match="xqr"):
+        pd_null.restore_thermal(EXTRACTED.replace("Xqr", "Q1"), pd_null.thermal_settings(SCHEMATIC))
+
+
+def test_a_netlist_without_the_cell_is_refused():
+    with pytest.raises(pd_null.BenchError, match="subckt ilfq_pd"):
+        pd_null.restore_thermal("* nothing\n", pd_null.thermal_settings(SCHEMATIC))
+
+
+# --- command line --------------------------------------------------------------------------------
+
+def test_outside_signoff_without_a_corner_exits_non_zero(capsys):
+    assert pd_null.main([], environ={}) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def broken(deck, folder, name="run", minutes=30):
+        raise pd_null.ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(pd_null.ngspice, "run", broken)
+    assert pd_null.main(["--corner", "tt", "--work", str(tmp_path), "--jobs", "1"], environ={}) == 1
+    assert "exited with 1" in capsys.readouterr().err
