@@ -19,6 +19,9 @@ CELL_INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?\S*cells/\S+\.spice['\"]?[ \
 END = re.compile(r"(?im)^\.end\s*$")
 # The instance parameters of an HBT that set its thermal model, not its geometry
 THERMAL = ("selft", "dtemp")
+# The bench's other blocks, which are never drawn for this row; they come from cells/ when signoff's
+# netlist lacks them, so the row stands on the PD's extraction alone
+AROUND = ("ilfq_inj", "ilfq_bias", "ilfq_lpf")
 
 
 class BenchError(RuntimeError):
@@ -40,6 +43,20 @@ def build_deck(template, header, netlist, overrides):
         raise BenchError("the deck template has no .end line")
     at = ends[-1].start()
     return f"{lines[0]}\n{body[:at]}{params}\n{body[at:]}"
+
+
+def with_blocks(netlist, folder=ROOT / "cells", names=AROUND):
+    """The netlist with the schematic of each block in NAMES that it does not define."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
+    texts = [netlist]
+    for block in names:
+        if block.lower() not in defined:
+            path = Path(folder) / f"{block}.spice"
+            try:
+                texts.append(path.read_text())
+            except OSError as error:
+                raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    return "\n".join(texts)
 
 
 def subcircuit(text, name):
@@ -130,7 +147,8 @@ def null_figures(theta, vd, angle, step=STEP_DEG):
 def sweep(setup, jobs=2):
     template = TEMPLATE.read_text()
     netlist = setup.work / "cells_thermal.spice"
-    netlist.write_text(restore_thermal(setup.netlist.read_text(), thermal_settings(SCHEMATIC.read_text())))
+    text = with_blocks(setup.netlist.read_text())
+    netlist.write_text(restore_thermal(text, thermal_settings(SCHEMATIC.read_text())))
     theta = list(range(-180, 180, STEP_DEG))
 
     def point(angle):

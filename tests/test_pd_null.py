@@ -184,3 +184,17 @@ def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(pd_null.ngspice, "run", broken)
     assert pd_null.main(["--corner", "tt", "--work", str(tmp_path), "--jobs", "1"], environ={}) == 1
     assert "exited with 1" in capsys.readouterr().err
+
+
+def test_missing_blocks_come_from_the_cells_folder(tmp_path):
+    (tmp_path / "ilfq_inj.spice").write_text(".subckt ilfq_inj a\n.ends ilfq_inj\n")
+    (tmp_path / "ilfq_lpf.spice").write_text(".subckt ilfq_lpf a\n.ends ilfq_lpf\n")
+    text = pd_null.with_blocks(".subckt ilfq_pd a\n.ends ilfq_pd\n.SUBCKT ILFQ_LPF a\n.ends\n", tmp_path,
+                               ("ilfq_inj", "ilfq_lpf"))
+    assert text.lower().count(".subckt ilfq_lpf") == 1
+    assert ".subckt ilfq_inj a" in text
+
+
+def test_a_missing_block_file_is_an_error(tmp_path):
+    with pytest.raises(pd_null.BenchError, match="ilfq_bias"):
+        pd_null.with_blocks(".subckt ilfq_pd a\n.ends\n", tmp_path, ("ilfq_bias",))
