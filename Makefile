@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff gds tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
+.PHONY: setup lock test unit signoff gds extract layout-png tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
@@ -23,14 +23,27 @@ test: setup unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: extract
 	$(SIGNOFF) run signoff/ilfq_lpf.toml
 	$(SIGNOFF) run signoff/ilfq_ota.toml
+	$(SIGNOFF) run signoff/ilfq_pd.toml
 	$(SIGNOFF) run signoff/ilfq.toml
 
 # Layout of the PD, the loop filter and the OTA from source (kit PCells through KLayout), into build/gds/
 gds: setup
 	$(PYTHON) -m layout.gds --out build/gds
+
+# The PD's extraction with its replica's thermal settings put back, which Magic drops
+extract: gds
+	$(SIGNOFF) extract signoff/ilfq_pd.toml
+	$(PYTHON) -m layout.extracted ilfq_pd
+
+# Pictures of the drawn cells for the design notes (doc/layout_CELL.png, committed)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout-png: gds
+	for cell in ilfq_pd ilfq_lpf ilfq_ota; do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds \
+	    -rd out=doc/layout_$$cell.png -rd width=900 || exit 1; done
 
 # Device tables for sizing (generated, committed)
 tables: setup

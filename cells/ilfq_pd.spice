@@ -53,9 +53,4 @@ xrb1 vdd vgs vss rppd w=0.5u l=10.5u
 xrb2 vgs vss vss rppd w=0.5u l=40u
 xcb1 vgs vss cap_cmim w=10u l=10u
 
-* wire load
-xwx sx vss cparasitic c=3f
-xwg g vss cparasitic c=3f
-xwdp vdp vss cparasitic c=3f
-xwdn vdn vss cparasitic c=3f
 .ends ilfq_pd

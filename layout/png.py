@@ -1,17 +1,16 @@
-# Renders drawn cells side by side into one PNG, with the kit's layer colours.
-# Run as: klayout -zz -r layout/png.py -rd gds="a.gds b.gds" -rd out=FILE.png [-rd width=1600]
+# Renders one drawn cell into a PNG with the kit's layer colours.
+# Run as: klayout -zz -r layout/png.py -rd gds=CELL.gds -rd out=FILE.png [-rd width=900]
+import os
+
 import pya
 
-files = gds.split()  # noqa: F821 (set by -rd)
-w = int(globals().get("width", "1600"))
+width = int(globals().get("width", "900"))
 view = pya.LayoutView()
-for i, f in enumerate(files):
-    view.load_layout(f, i == 0 and 0 or 1)
-lyp = __import__("os").environ.get("KLAYOUT_PATH", "") + "/tech/sg13g2.lyp"
-view.load_layer_props(lyp)
+view.load_layout(gds, 0)  # noqa: F821 (set by -rd)
+view.load_layer_props(os.environ.get("KLAYOUT_PATH", "") + "/tech/sg13g2.lyp")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(out, w, int(w * 0.6))  # noqa: F821
+box = view.cellview(0).cell.dbbox()
+view.save_image(out, width, max(200, int(width * box.height() / box.width())))  # noqa: F821
