@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff gds extract layout-png tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
+.PHONY: setup lock test unit signoff gds extract layout-png offset-extracted tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
@@ -13,9 +13,12 @@ setup:
 	@command -v klayout >/dev/null || { apt-get update -qq && apt-get install -y -qq klayout; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH; the project needs it for sign-off" >&2; exit 1; }
 
-# Main job: trim and lock at 11 GHz, typical corner, with a spectrum plot in build/lock/
-lock: setup
-	$(PYTHON) -m ilfq.lock --corner tt --fout-ghz $(FOUT_GHZ) --work build/lock --plot build/lock/spectrum.png
+# Main job: trim and lock at 11 GHz, typical corner, on the drawn PD, filter and OTA, with a spectrum
+# plot in build/lock/
+DRAWN = ilfq_pd,ilfq_lpf,ilfq_ota
+lock: extract
+	ILFQ_EXTRACTED=$(DRAWN) $(PYTHON) -m ilfq.lock --corner tt --fout-ghz $(FOUT_GHZ) --work build/lock \
+	  --plot build/lock/spectrum.png
 
 # Tests: the measurement and procedure tests, then the whole sign-off
 test: setup unit signoff
@@ -33,17 +36,24 @@ signoff: extract
 gds: setup
 	$(PYTHON) -m layout.gds --out build/gds
 
-# The PD's extraction with its replica's thermal settings put back, which Magic drops
+# Netlists of the drawn cells in build/extracted/, and from each the one the rows simulate
+# (CELL_sim.spice: fingers merged, the PD replica's thermal settings back)
 extract: gds
-	$(SIGNOFF) extract signoff/ilfq_pd.toml
-	$(PYTHON) -m layout.extracted ilfq_pd
+	for cell in ilfq_pd ilfq_lpf ilfq_ota; do \
+	  $(SIGNOFF) extract signoff/$$cell.toml && $(PYTHON) -m layout.extracted $$cell || exit 1; done
+
+# PD and OTA offset from 30 mismatch samples on the extracted PD, filter and OTA, at tt
+OFFSET_EXTRACTED = ILFQ_EXTRACTED=$(DRAWN) $(PYTHON) -m ilfq.loop_blocks loop-offset --corner tt --work build/offset_extracted
+offset-extracted: extract
+	{ echo '$(OFFSET_EXTRACTED)'; echo; $(OFFSET_EXTRACTED) 2>&1; echo "exit $$?"; } > records/offset_extracted.txt
+	tail -1 records/offset_extracted.txt | grep -qx 'exit 0'
 
 # Pictures of the drawn cells for the design notes (doc/layout_CELL.png, committed)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout-png: gds
 	for cell in ilfq_pd ilfq_lpf ilfq_ota; do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds \
-	    -rd out=doc/layout_$$cell.png -rd width=900 || exit 1; done
+	    -rd out=doc/layout_$$cell.png -rd width=700 || exit 1; done
 
 # Device tables for sizing (generated, committed)
 tables: setup

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Failures met while bringing up the design, each with its cause and fix. Every figure here comes from
-schematic simulation in the development runs or block benches named in each note. None comes from a
-drawn layout. The first part covers the first cut at the typical corner (tt, 1.2 V, 27 C). The second
-covers the rework for pull-in and the corners, and says where it replaced a fix of the first part.
+schematic simulation in the development runs or block benches named in each note, except in the
+Layout section at the end, which says which figures come from the extracted PD, filter and OTA. The
+first part covers the first cut at the typical corner (tt, 1.2 V, 27 C). The second covers the rework
+for pull-in and the corners, and says where it replaced a fix of the first part.
 
 Varactor bias never settled
 ---------------------------
@@ -459,3 +460,146 @@ so K lies between -0.25 and +0.10 %. The offset at 4 sigma is 16 to 20 mV, and i
 (7 to 21 %) exceeds the square-root term everywhere, so the predicted pull-in is zero at every corner
 and band. The lock range with the control held now has figures at every point (0.06 to 0.25 %), below
 the 0.30 to 0.40 % target, and at fast, 10 GHz it is 0.06 %. V_pk at fast is 57 mV against 120 mV.
+
+Layout
+------
+
+The PD, the loop filter and the OTA are drawn by one gdstk script (``make gds``, layout/gds.py) from
+the kit's own PCells, which KLayout makes one at a time (layout/pcell.py). Placement and wiring are
+the script's own. Each cell has an analog configuration of its own (signoff/ilfq_pd.toml,
+ilfq_lpf.toml and ilfq_ota.toml) with DRC in the kit's KLayout deck, LVS, capacitance extraction and
+one row on the cell alone, and signoff/ilfq.toml simulates all three from their extraction in every
+row, with each transistor's fingers merged back into one device (see the failures below). The VCO, the injector and the bias cell stay schematic. Pictures: doc/layout_ilfq_pd.png,
+doc/layout_ilfq_lpf.png and doc/layout_ilfq_ota.png (``make layout-png``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 54
+
+   * - Cell
+     - Size
+     - Wiring
+     - Floorplan and matching
+   * - ilfq_pd
+     - 59.7 x 75.6 um (4513 um2)
+     - 152 fF
+     - The two paths are mirror images about the replica, which sits on the axis between the
+       switches. Its collector bar feeds both switch sources alike on Metal2. The switch gate MIMs
+       and resistors and the loads are mirrored too. The loads, the gate resistors and the bias
+       dividers lie under the MIMs whose bottom plates are on VSS, the loads under the 30 um bypass.
+       The MIMs take about 63 % of the area.
+   * - ilfq_lpf
+     - 24.1 x 10.6 um (257 um2)
+     - 15 fF
+     - The two paths are one drawn RC ladder placed twice, so they are identical, not mirrored.
+       Each MIM's top plate goes out on TopMetal1 and down to Metal1 beside it, and the bottom
+       plates are joined on Metal5 to VSS.
+   * - ilfq_ota
+     - 144.8 x 173.2 um (25079 um2)
+     - 141 fF
+     - The pair and the mirror are rows of twelve ng=2 units in an ABBA ABBA ABBA pattern with a
+       dummy at each end, the tail's diode sits in the middle of the eight tail units, and the pair's
+       two drain buses run either side of its tail bus at equal length. C_L is four 70.5 um MIMs
+       below the rows (a MIM may not exceed 5625 um2), so the schematic now has four in parallel
+       with the same total.
+
+The wiring that extraction adds on the nodes that the loop is sensitive to (signoff extract, Magic,
+capacitance only):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Node
+     - Wiring
+     - Mostly
+   * - VDP, VDN (PD outputs)
+     - 5.6 fF each
+     - 4.2 fF to the switches' common source, inside the interleaved fingers
+   * - filter middle nodes, outputs
+     - 4.0 fF, 3.7 fF each
+     - to the neighbouring node and to VSS; the inputs carry 0.45 fF
+   * - OTA inputs
+     - 7.8 and 8.0 fF
+     - 2.0 fF between the two buses, after they were moved 0.6 um apart (3.8 fF before)
+   * - OTA mirror node
+     - 23 fF
+     - 11 fF to VDD and 7 fF to the tail
+   * - VCTRL inside the OTA
+     - 21 fF
+     - 8 fF to the tail and 7 fF to VDD
+
+The schematic estimated 3 fF on each PD output. The PD output pole is set by the 2.4 kohm loads
+against about 195 fF, most of it the OTA pair's gates, so the drawn wiring moves it by about one
+percent.
+
+Each cell's own row on its extraction (signoff run of its configuration, tt / slow / fast):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - Extracted
+     - Schematic
+     - Limit
+   * - lpf_pole, each path from an ideal source
+     - 43.1 / 37.3 / 50.4 GHz
+     - not run
+     - at least 3 GHz
+   * - ota_mirror_pole
+     - 3.08 / 3.07 / 3.12 GHz
+     - 2.99 / 3.01 / 3.01 GHz
+     - at least 3 GHz
+   * - pd_null_error, 11 GHz, 30 degree steps
+     - -9.5 / -10.2 / -5.9 deg
+     - +9.9 deg at tt (no wire loads)
+     - within +-15 deg
+
+The OTA's mirror pole reads higher on the extraction than on the schematic, because Magic writes the
+transistors with pre_layout=0. That takes out the kit's estimated contact and overlap capacitance and
+leaves the extracted wiring in its place. Giving the schematic's ng=12 devices the drawn drain areas
+alone lowered the pole to 2.94 GHz at tt, so the difference is the model switch, not the drawing.
+
+The extraction moves the PD's null about 20 degrees of output phase earlier at every corner, from
++9.9 to -9.5 degrees of the injector's in-phase point at tt. Runs of four theta points at tt split
+it into the extracted junction areas of the switches (-4.2 degrees), pre_layout=0 on the switches
+(+11.7 degrees) and the wiring capacitance (-14.4 degrees, mostly on the switches' common source).
+K_PD on the extraction is 102, 127 and 65 mV/rad at tt, slow and fast with 15 degree steps, against
+120 mV/rad in the budget. The null row steps by 30 degrees to keep its CPU time down, and its K_PD
+then reads about a tenth low (92 mV/rad at tt), so K_PD is printed for these notes and gates
+nothing.
+
+Failures met while drawing:
+
+* The filter's VSS via stack overlapped the Metal1 wire from its first capacitor to the resistor
+  node, and LVS found the node shorted to VSS. The stack moved onto a tab below the bottom plate.
+* Via arrays over three by three broke V1.b1 to V4.b1, which want 0.29 um between vias in such an
+  array. Every via array now keeps 0.29 um.
+* The DRC deck knows an npn13G2 and its emitter by the PCell's text labels (layer 63), which the
+  script removed from every device, so it reported nSDB.e at the replica's base contact. HBT cells
+  keep those labels now. The npn's Metal1 enclosed its contact bars by only 0.04 um (CntB.h1), so
+  Metal1 is added over its collector and base bars.
+* The MIM PCell's top plate is inset by an amount that changes with size (0.08 um at 11.5 um, 0.40 um
+  at 26 um, -0.04 um at 10 um), and an assumed inset broke TM1.b. The plates are read from the PCells.
+* Magic's netlist keeps the replica's name but drops selft=0 and dtemp=0.7, which would switch its
+  self-heating back on in every whole-circuit row. ``make extract`` puts them back from the schematic
+  (layout/extracted.py) and the configurations take that netlist through their ``extracted`` key.
+  The PD's null bench ran on the netlist without them too, within 0.1 degree at tt and slow.
+* Magic writes each finger as a transistor of its own, dummies included, so the OTA's seven
+  transistors became 78 and the PD's switches sixteen. The first sign-off run on these netlists took
+  14 to 22 CPU-minutes a lock point instead of 5 to 7, and two points ran past the bench's 25 minutes
+  (slow, 11 GHz, and fast, 12 GHz). ``make extract`` now merges fingers that share all four nets
+  and their length into one transistor with the widths, junction areas and perimeters summed and ng
+  counting them, and drops dummies whose terminals are all on one net. Every extracted capacitor is
+  kept. The lock bench at tt then took 5.9, 7.8 and 6.6 CPU-minutes at 10, 11 and 12 GHz
+  (``signoff sim signoff/ilfq.toml lock --corner tt``); at 11 GHz the trim read VTEST 0.599 V at
+  code 7, a hair under mid-rail, and ran a third code.
+* The same lock bench on the schematic (``--schematic``, the PD now without its wire loads) stopped
+  at tt, 10 GHz, 37 ns into the trim's first run, with 'timestep too small' in the replica's VBIC
+  model, while the extracted PD ran that point through. The class-C HBTs' time-step failures are
+  not gone, only rarer. The main job (``make lock``) and the block benches now take the drawn cells'
+  extraction where ILFQ_EXTRACTED names them, as the rows do.
+* The PD schematic's estimated wire loads (3 fF on the replica's collector, its base and both
+  outputs) are ideal capacitors, which LVS refuses. They are gone from the schematic, because every
+  row now simulates the extraction in their place.

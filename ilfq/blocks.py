@@ -16,15 +16,19 @@ F_INJ = 2.75e9
 CELLS = ["ilfq_vco", "ilfq_inj", "ilfq_pd", "ilfq_lpf", "ilfq_ota", "ilfq_bias"]
 
 
+# The drawn cells' netlists that make extract leaves for simulation
+EXTRACTED = {cell: f"{cell}_sim.spice" for cell in ("ilfq_pd", "ilfq_lpf", "ilfq_ota")}
+
+
 def cell_file(cell):
     """A cell's schematic, or its extraction in build/extracted/ where ILFQ_EXTRACTED names the cell
     (a comma-separated list, for runs on the drawn cells); a named extraction that is missing fails."""
     extracted = [c for c in os.environ.get("ILFQ_EXTRACTED", "").split(",") if c]
-    unknown = set(extracted) - set(CELLS)
+    unknown = set(extracted) - set(EXTRACTED)
     if unknown:
-        raise ngspice.SimulationError(f"ILFQ_EXTRACTED names no cell of the macro: {sorted(unknown)}")
+        raise ngspice.SimulationError(f"ILFQ_EXTRACTED names no drawn cell: {sorted(unknown)}")
     if cell in extracted:
-        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        path = ROOT / "build" / "extracted" / EXTRACTED[cell]
         if not path.exists():
             raise ngspice.SimulationError(f"no extraction of {cell} at {path}; run signoff extract")
         return path

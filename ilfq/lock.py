@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from ilfq import bands, figures, measure, ngspice, trim
+from ilfq import bands, blocks, figures, measure, ngspice, trim
 
 ROOT = ngspice.ROOT
 TEMPLATE = ROOT / "benches/lock_typ.sp"
@@ -115,9 +115,12 @@ def standalone(corner, fout_ghz, work=None, bench="lock", cells=ROOT / "cells", 
     header.write_text(ngspice.kit_header(corner, seed) + f'.include "{COIL}"\n')
     texts = []
     for cell in CELLS:
-        path = Path(cells) / f"{cell}.spice"
+        # the cells folder itself gives the drawn cells' extraction where ILFQ_EXTRACTED names them
         try:
+            path = blocks.cell_file(cell) if Path(cells) == ROOT / "cells" else Path(cells) / f"{cell}.spice"
             texts.append(path.read_text())
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from None
         except OSError as error:
             raise BenchError(f"cannot read {path}: {error.strerror}") from None
     netlist = work / "cells.spice"

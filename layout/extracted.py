@@ -1,9 +1,14 @@
-"""Puts the schematic's thermal settings back on the HBTs of a drawn cell's extraction.
+"""The netlist that the rows simulate, from a drawn cell's extraction.
 
-Magic's extraction keeps an npn13G2's instance name but drops selft and dtemp, which would switch a
-class-C device's self-heating back on; ngspice then stalls on its thermal node between pulses.
+Magic writes every finger of a MOS as a device of its own, dummies included, so the OTA's seven
+transistors become 78 and the whole-circuit runs took about three times the CPU. Fingers that share
+all four nets and their length are merged back into one device with their widths, junction areas
+and perimeters summed and ng counting them, which the kit's model takes as the same transistor; a
+dummy with every terminal on one net is dropped. Magic also keeps an npn13G2's instance name but
+drops selft and dtemp, which would switch a class-C device's self-heating back on, so those come
+back from the schematic.
 
-    python3 -m layout.extracted ilfq_pd    (build/extracted/ilfq_pd.spice -> ilfq_pd_hbt.spice)
+    python3 -m layout.extracted ilfq_pd    (build/extracted/ilfq_pd.spice -> ilfq_pd_sim.spice)
 """
 
 import argparse
@@ -16,8 +21,68 @@ ROOT = Path(__file__).resolve().parent.parent
 THERMAL = ("selft", "dtemp")
 
 
+MOS = re.compile(r"(?i)^sg13_(lv|hv)_[np]mos$")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+
+
 class NetlistError(RuntimeError):
     pass
+
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    found = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text)
+    if not found:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(found[1]) * SUFFIX.get((found[2] or "").lower(), 1.0)
+
+
+def merge_fingers(netlist):
+    """The netlist with parallel MOS fingers merged and shorted dummies dropped (see above)."""
+    out, groups, order = [], {}, []
+    for line in re.sub(r"\n\+", " ", netlist).split("\n"):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or not MOS.match(words[5]):
+            out.append(line)
+            continue
+        name, d, g, s, b, model = words[:6]
+        params = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise NetlistError(f"{name}: unread word {word!r}")
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        if d == g == s == b:
+            continue
+        if "m" in params and number(params["m"]) != 1:
+            raise NetlistError(f"{name}: a multiplier m={params['m']} is not merged")
+        if s < d:
+            d, s = s, d
+            params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
+            params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
+        rest = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",)))
+        key = (d.lower(), g.lower(), s.lower(), b.lower(), model.lower(), rest)
+        if key not in groups:
+            groups[key] = {"name": name, "nets": (d, g, s, b), "model": model, "rest": rest, "ng": 0,
+                           **{k: 0.0 for k in SUMMED}}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["ng"] += int(number(params.get("ng", "1")))
+        for k in SUMMED:
+            group[k] += number(params.get(k, "0"))
+    lines = []
+    for item in out:
+        if isinstance(item, tuple):
+            group = groups[item]
+            sums = " ".join(f"{k}={group[k]:.6g}" for k in SUMMED)
+            extra = "".join(f" {k}={v}" for k, v in group["rest"])
+            lines.append(f"{group['name']} {' '.join(group['nets'])} {group['model']} {sums} ng={group['ng']}{extra}")
+        else:
+            lines.append(item)
+    return "\n".join(lines)
 
 
 def subcircuit(text, name):
@@ -75,13 +140,15 @@ def main(argv=None):
     try:
         schematic = (ROOT / "cells" / f"{options.cell}.spice").read_text()
         netlist = (folder / f"{options.cell}.spice").read_text()
-        text = restore_thermal(netlist, thermal_settings(schematic, options.cell), options.cell)
+        text = restore_thermal(merge_fingers(netlist), thermal_settings(schematic, options.cell), options.cell)
     except (OSError, NetlistError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
-    out = folder / f"{options.cell}_hbt.spice"
+    out = folder / f"{options.cell}_sim.spice"
     out.write_text(text)
-    print(f"{options.cell}: thermal settings of {len(thermal_settings(schematic, options.cell))} HBTs -> {out}")
+    devices = len([line for line in subcircuit(text, options.cell) if line.lower().startswith("x")])
+    print(f"{options.cell}: {devices} devices, thermal settings of "
+          f"{len(thermal_settings(schematic, options.cell))} HBTs -> {out}")
     return 0
 
 

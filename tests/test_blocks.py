@@ -78,10 +78,10 @@ def test_no_current_fails():
 def test_extracted_cells_replace_their_schematics(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "ROOT", tmp_path)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
-    (tmp_path / "build" / "extracted" / "ilfq_lpf.spice").write_text("* drawn\n")
-    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_lpf")
-    assert blocks.cell_file("ilfq_lpf") == tmp_path / "build" / "extracted" / "ilfq_lpf.spice"
-    assert blocks.cell_file("ilfq_pd") == tmp_path / "cells" / "ilfq_pd.spice"
+    (tmp_path / "build" / "extracted" / "ilfq_pd_sim.spice").write_text("* drawn\n")
+    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_pd")
+    assert blocks.cell_file("ilfq_pd") == tmp_path / "build" / "extracted" / "ilfq_pd_sim.spice"
+    assert blocks.cell_file("ilfq_lpf") == tmp_path / "cells" / "ilfq_lpf.spice"
 
 
 def test_a_named_extraction_that_is_missing_fails(monkeypatch, tmp_path):
@@ -91,7 +91,7 @@ def test_a_named_extraction_that_is_missing_fails(monkeypatch, tmp_path):
         blocks.cell_file("ilfq_pd")
 
 
-def test_an_unknown_cell_name_fails(monkeypatch):
-    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_nokit")
+def test_a_cell_that_is_not_drawn_fails(monkeypatch):
+    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_vco")
     with pytest.raises(ngspice.SimulationError):
         blocks.cell_file("ilfq_pd")

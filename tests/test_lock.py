@@ -320,3 +320,14 @@ def test_a_locked_code_with_a_quiet_vtest_is_not_run_longer():
     runner = FakeRunner({7: 0.40}, tau=4e-9)
     lock.settle_runner(runner, 1.2, 2.75e9)(7)
     assert [call["tstop"] for call in runner.calls] == [50e-9]
+
+
+def test_a_run_by_hand_on_a_missing_extraction_fails(monkeypatch, tmp_path):
+    import shutil
+
+    from ilfq import blocks
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_pd")
+    with pytest.raises(lock.BenchError, match="no extraction of ilfq_pd"):
+        lock.standalone("tt", 11.0, work=tmp_path / "run")

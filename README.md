@@ -6,8 +6,9 @@ npn13G2 injector that puts one current pulse per tone period into OUTP. A freque
 the oscillator's free-running frequency on four times the tone. Its gate-driven sampling phase detector
 steers a replica of the injector's pulse by the output phase, a light RC filter follows, and a
 five-transistor OTA charges the loop capacitor on the varactor control. A 4-bit capacitor bank, set by
-a tester trim, puts each band near mid-rail of the control. Every cell is schematic; no layout is drawn
-yet.
+a tester trim, puts each band near mid-rail of the control. The PD, the loop filter and the OTA are
+drawn and extracted, and every row simulates them from their extraction. The VCO, the injector and the
+bias cell are schematic.
 
 ```
  INJ --+--> lag RC (wRC 1.56) --> injector npn (Nx 8) --220 fF--> OUTP     VCO: npn13G2 pair (Nx 4),
@@ -18,6 +19,9 @@ yet.
                                       LPF (2 x 100 ohm/10 fF) --> OTA (gm 5.2 mS) --> VCTRL --> varactors
                                                                   R_Z 70 ohm + C_L 30 pF   --> 5 kohm --> VTEST
  IBIAS --> ilfq_bias: nMOS/pMOS mirrors, npn13G2 VBE reference (VBB) --> every block
+
+ drawn and extracted: ilfq_pd (from INJ to VDP, VDN), ilfq_lpf, ilfq_ota (to VCTRL and VTEST)
+ schematic: ilfq_vco, ilfq_inj, ilfq_bias
 ```
 
 ## Status and results
@@ -58,13 +62,14 @@ centres, the lock range at fast (no figure) and the crossed corners. The design 
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the IHP SG13G2 kit in
-`$PDK_ROOT`, and the `signoff` tool on PATH):
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, KLayout, the IHP SG13G2 kit
+in `$PDK_ROOT`, and the `signoff` tool on PATH; the Python packages, gdstk among them, are installed by
+the commands):
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: trim and lock at 11 GHz at the typical corner, printing the code, VTEST, drift, spur, swing and power, and writing `build/lock/spectrum.png` |
-| `make test` | the tests: the measurement and procedure tests, then `signoff run signoff/ilfq.toml` |
+| `make lock` | the main job: the drawn cells built and extracted, then trim and lock at 11 GHz at the typical corner on them, printing the code, VTEST, drift, spur, swing and power, and writing `build/lock/spectrum.png` |
+| `make test` | the tests: the measurement and procedure tests, then the drawn cells built and extracted, `signoff run` on each drawn cell's configuration and on `signoff/ilfq.toml` |
 
 `.ci/run` calls `make test` and then prints `signoff/pending`. The project needs the `signoff` tool
 for its sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -77,6 +82,10 @@ Other targets, none of them part of CI:
 | `make budget` | the pull-in budget from block runs at tt, slow and fast, at 10 and 12 GHz | `records/budget.txt` |
 | `make pull-in` | the whole circuit from 4 % above and below 4 f_inj at every corner and band, and at tt with the PD outputs crossed | `records/pull_in.txt` |
 | `make sweeps` | trim under mismatch at slow and fast, lockrange at fast, lock at 10.5 and 11.5 GHz, PD null at slow and fast at 2.5 and 3.0 GHz | `records/*.txt` |
+| `make gds` | the drawn PD, filter and OTA into `build/gds/` (the sign-off builds them too) | |
+| `make extract` | their netlists into `build/extracted/`, through `signoff extract` | |
+| `make offset-extracted` | the PD and OTA offset from 30 mismatch samples on the extracted cells, at tt | `records/offset_extracted.txt` |
+| `make layout-png` | the pictures of the drawn cells | `doc/layout_*.png` |
 | `make crossed-corners` | each block's shortest bench at slow-hot, fast-cold, and passives crossed against the MOS corner | `records/crossed_corners.txt` |
 | `make tables` | the device tables in `tables/` (generated, committed with their generator `ilfq/tables.py`) | |
 | `make pd-null`, `make vco-tune` | the PD and VCO block benches at tt | |
@@ -111,9 +120,10 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 | `models/inductor3.spice` | lumped model of the coil, for the kit's inductor3 device |
 | `benches/` | ngspice decks: lock_typ, startup, the block benches, and the band table |
 | `ilfq/` | measurements, trim, command benches, the pull-in budget and sweeps, device tables |
-| `signoff/` | the sign-off configuration, the locked limits, and the pending list |
+| `layout/` | the layout script of the PD, filter and OTA (gdstk, with the kit's PCells through KLayout), the PNG renderer, and the HBT settings put back on the PD's extraction |
+| `signoff/` | the sign-off configurations (the macro, and one for each drawn cell), the locked limits, and the pending list |
 | `records/` | results of the make targets that are too long for CI |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the pictures of the drawn cells |
 | `tests/` | tests of the measurements, the trim, the budget, the band table, the tables and the command benches |
 
 ## Runtime
