@@ -6,7 +6,7 @@ with its failing case, severity, the fix, and the test or run that covers it. DR
 first review, R2-1 to R2-3 from a second one, R3-1 to R3-5 from the review of the revised plan, and
 RV1 to RV9 from the review of the first cut's measured figures. "Covered" means the named run exists
 and was run. Each status says where the covering work is still to come. Every figure is schematic
-simulation; "lock bench" means ``python3 -m ilfq.lock --corner C --fout-ghz F`` run by hand on the
+simulation unless it says that it comes from the extracted PD, filter and OTA; "lock bench" means ``python3 -m ilfq.lock --corner C --fout-ghz F`` run by hand on the
 present cells, and "CI" the sign-off run on a clean clone.
 
 .. list-table::
@@ -77,7 +77,10 @@ present cells, and "CI" the sign-off run on a clean clone.
        (2.5 GHz) from the typical one, outside the +-5 degree target; slow within it (development
        runs of the loop benches). Recorded sweep (records/pd_null_corners.txt): null error 7.7 and
        1.7 degrees at slow, 14.8 and 4.2 degrees at fast, at 2.5 and 3.0 GHz, all within the
-       +-15 degree budget; K_PD 54 mV/rad at fast, 2.5 GHz, against 120.
+       +-15 degree budget; K_PD 54 mV/rad at fast, 2.5 GHz, against 120. On the extracted PD
+       (row pd_null_error of signoff/ilfq_pd.toml, 11 GHz, CI): -9.5, -10.2 and -5.9 degrees at
+       tt, slow and fast, within +-15. The extraction moves the null about 20 degrees earlier
+       (design notes, Layout). Not run on the extraction at 2.5 and 3.0 GHz.
    * - DR7
      - minor
      - Half a code step off mid-rail, a 4 % offset on the far side needs 5.25 % of tuning.
@@ -157,7 +160,11 @@ present cells, and "CI" the sign-off run on a clean clone.
      - Keep-alive removed. The replica's own average still splits by the switches' duty-cycle
        mismatch: 5.0 mV sigma in all at tt (PD 3.5, OTA 2.8), 20 mV at 4 sigma, from 30 seeds
        (loop-offset bench). Not met by about ten times. lock_mismatch and spur_mismatch hold (5 of 5,
-       0.17 degrees at most, signoff sim lock_typ at tt). Open, and listed (pull_in_range).
+       0.17 degrees at most, signoff sim lock_typ at tt). On the extracted PD, filter and OTA
+       (records/offset_extracted.txt, tt, 30 seeds, fingers merged as the rows simulate them): 4.2 mV
+       sigma (PD 2.8, OTA 2.1), 16.9 mV at 4 sigma, mean 4.5 mV. On Magic's netlist with each finger
+       drawing its own mismatch it was 3.2 mV sigma, 12.7 mV at 4 sigma (development run), so the
+       merged netlist reads about a third high. Open, and listed (pull_in_range).
    * - R3-5
      - serious
      - Tone absent at fast: the injector's collector crests at VDD plus the coupled swing, up to
