@@ -40,7 +40,7 @@ gds: setup
 # (CELL_sim.spice: fingers merged, the PD replica's thermal settings back)
 extract: gds
 	for cell in ilfq_pd ilfq_lpf ilfq_ota; do \
-	  $(SIGNOFF) extract signoff/$$cell.toml && $(PYTHON) -m layout.extracted $$cell || exit 1; done
+	  $(SIGNOFF) extract signoff/$$cell.toml -D netlist= && $(PYTHON) -m layout.extracted $$cell || exit 1; done
 
 # PD and OTA offset from 30 mismatch samples on the extracted PD, filter and OTA, at tt
 OFFSET_EXTRACTED = ILFQ_EXTRACTED=$(DRAWN) $(PYTHON) -m ilfq.loop_blocks loop-offset --corner tt --work build/offset_extracted
