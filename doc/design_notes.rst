@@ -533,7 +533,8 @@ The schematic estimated 3 fF on each PD output. The PD output pole is set by the
 against about 195 fF, most of it the OTA pair's gates, so the drawn wiring moves it by about one
 percent.
 
-Each cell's own row on its extraction (signoff run of its configuration, tt / slow / fast):
+Each cell's own row on its extraction, fingers merged (the CI run on a clean clone, tt / slow /
+fast), against the schematic (``signoff sim CONFIG BENCH --schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -544,15 +545,15 @@ Each cell's own row on its extraction (signoff run of its configuration, tt / sl
      - Schematic
      - Limit
    * - lpf_pole, each path from an ideal source
-     - 43.1 / 37.3 / 50.4 GHz
+     - 43.0 / 37.3 / 50.3 GHz
      - not run
      - at least 3 GHz
    * - ota_mirror_pole
-     - 3.08 / 3.07 / 3.12 GHz
+     - 3.52 / 3.51 / 3.56 GHz
      - 2.99 / 3.01 / 3.01 GHz
      - at least 3 GHz
    * - pd_null_error, 11 GHz, 30 degree steps
-     - -9.5 / -10.2 / -5.9 deg
+     - +4.1 / -0.5 / +10.3 deg
      - +9.9 deg at tt (no wire loads)
      - within +-15 deg
 
@@ -561,12 +562,20 @@ transistors with pre_layout=0. That takes out the kit's estimated contact and ov
 leaves the extracted wiring in its place. Giving the schematic's ng=12 devices the drawn drain areas
 alone lowered the pole to 2.94 GHz at tt, so the difference is the model switch, not the drawing.
 
-The extraction moves the PD's null about 20 degrees of output phase earlier at every corner, from
-+9.9 to -9.5 degrees of the injector's in-phase point at tt. Runs of four theta points at tt split
+How the fingers are written matters as much as the wiring. On Magic's netlist, each finger a
+transistor of its own, the mirror pole was 3.07 to 3.12 GHz and the PD's null -9.5, -10.2 and -5.9
+degrees at tt, slow and fast (the cells' configurations before the fingers were merged). Merged, as
+the schematic writes them, they are 3.51 to 3.56 GHz and +4.1, -0.5 and +10.3 degrees. The kit's
+model divides some per-device terms by ng (its outer fringe capacitance among them), so a finger
+written as ng=1 carries them whole. The merged netlist is the one that every row simulates.
+
+On Magic's netlist the extraction moved the PD's null about 20 degrees of output phase earlier at
+every corner, from +9.9 to -9.5 degrees of the injector's in-phase point at tt. Runs of four theta
+points at tt split
 it into the extracted junction areas of the switches (-4.2 degrees), pre_layout=0 on the switches
 (+11.7 degrees) and the wiring capacitance (-14.4 degrees, mostly on the switches' common source).
-K_PD on the extraction is 102, 127 and 65 mV/rad at tt, slow and fast with 15 degree steps, against
-120 mV/rad in the budget. The null row steps by 30 degrees to keep its CPU time down, and its K_PD
+K_PD on the extraction is 102, 127 and 65 mV/rad at tt, slow and fast with 15 degree steps (the PD's
+configuration run before the fingers were merged), against 120 mV/rad in the budget. The null row steps by 30 degrees to keep its CPU time down, and its K_PD
 then reads about a tenth low (92 mV/rad at tt), so K_PD is printed for these notes and gates
 nothing.
 

@@ -28,23 +28,34 @@ bias cell are schematic.
 
 The circuit is the reworked one: MOS varactors, an injector that no longer saturates, a PD without a
 keep-alive current, a light filter, the loop's polarity set so that it locks at the injection's
-in-phase point, and a 30 pF loop capacitor. Every figure below is schematic simulation from the CI run
-on a clean clone (lock bench after trim, lock_typ, startup), at 10, 11 and 12 GHz where the row has
-bands. No layout is drawn yet.
+in-phase point, and a 30 pF loop capacitor. Every figure below comes from the CI run on a clean clone
+(lock bench after trim, lock_typ, startup), at 10, 11 and 12 GHz where the row has bands. Those runs
+simulate the PD, the filter and the OTA from their extracted layout, and the VCO, the injector and the
+bias cell from schematic, so signoff reports each row as met on the schematic.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.12 deg | | | at most 5 deg |
-| lock_drift: drift over the last 20 of 100 cycles after trim | 0.19 / 0.76 / 1.42 deg | 1.71 / 3.08 / 4.52 deg | 0.41 / 0.48 / 0.38 deg | at most 5 deg |
-| spur at f_out +- f_inj, same runs | -42.1 / -43.8 / -42.6 dBc | -42.7 / -43.0 / -42.8 dBc | -40.2 / -40.7 / -42.1 dBc | at most -30 dBc (stretch -36, met) |
-| vctrl_trimmed | 51.3 / 50.0 / 47.6 % | 50.6 / 49.1 / 49.1 % | 51.8 / 49.3 / 53.4 % | 20 to 80 % of VDD |
-| output_swing, zero to peak | 427 / 478 / 545 mV | 371 / 419 / 481 mV | 462 / 511 / 553 mV | at least 300 mV |
+| lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.15 deg | | | at most 5 deg |
+| lock_drift: drift over the last 20 of 100 cycles after trim | 0.30 / 0.98 / 1.66 deg | 2.01 / 3.45 / 4.76 deg | 0.39 / 2.34 / 0.34 deg | at most 5 deg |
+| spur at f_out +- f_inj, same runs | -42.0 / -44.5 / -47.2 dBc | -42.4 / -45.4 / -46.7 dBc | -40.2 / -43.0 / -43.3 dBc | at most -30 dBc (stretch -36, met) |
+| vctrl_trimmed | 51.2 / 49.9 / 47.4 % | 50.4 / 49.0 / 49.0 % | 51.7 / 52.1 / 53.3 % | 20 to 80 % of VDD |
+| output_swing, zero to peak | 428 / 481 / 549 mV | 373 / 422 / 485 mV | 464 / 512 / 554 mV | at least 300 mV |
 | hbt_vce, largest over the run | 1.21 / 1.22 / 1.26 V | 1.20 / 1.21 / 1.26 V | 1.27 / 1.27 / 1.27 V | at most 1.5 V |
 | power | 8.00 / 8.01 / 8.02 mW | | | at most 15 mW at tt |
-| lock_mismatch, 5 samples at 11 GHz | 0.090 to 0.211 deg | | | at most 5 deg |
-| spur_mismatch, same samples | -42.7 to -41.8 dBc | | | at most -30 dBc |
+| lock_mismatch, 5 samples at 11 GHz | 0.067 to 0.128 deg | | | at most 5 deg |
+| spur_mismatch, same samples | -43.0 to -42.1 dBc | | | at most -30 dBc |
 | startup, code 0 / 15 | 4.1 / 5.8 ns | 3.9 / 8.7 ns | 3.7 / 4.6 ns | at most 10 ns |
 | hbt_vce_tone_off (the project's own row), code 0 / 15 | 1.26 / 1.20 V | 1.33 / 1.14 V | 1.26 / 1.26 V | at most 1.5 V |
+
+The drawn cells' own rows, from their extraction in the same CI run:
+
+| Cell | DRC, LVS | Size | Wiring | Row | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| ilfq_pd | clean, match | 59.7 x 75.6 um | 152 fF | pd_null_error, 11 GHz (within +-15 deg) | +4.1 deg | -0.5 deg | +10.3 deg |
+| ilfq_lpf | clean, match | 24.1 x 10.6 um | 15 fF | lpf_pole, each path (at least 3 GHz) | 43.0 GHz | 37.3 GHz | 50.3 GHz |
+| ilfq_ota | clean, match | 144.8 x 173.2 um | 141 fF | ota_mirror_pole (at least 3 GHz) | 3.52 GHz | 3.51 GHz | 3.56 GHz |
+
+The planted layout fault, the OTA pair's gates swapped where the input buses cross, is caught by LVS.
 
 Three figures per cell are 10 / 11 / 12 GHz. Not met or not built, each in `signoff/pending` with its
 reason: the model's rows (pull_in, phase_noise, ftl_stability, model_agreement), because the model is
@@ -55,9 +66,11 @@ Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt` 
 slow lock from either side at 10, 11 and 12 GHz within 26 to 61 ns, and fast from no start. The kick
 that the loop gets at power-up moves the starts from below to within about 3 % of lock before the loop
 acts, and with the PD outputs crossed tt still locks from most starts, so the record does not yet show
-the loop's own pull-in from 4 %. The other records are the pull-in budget at tt, trim under mismatch
+the loop's own pull-in from 4 %. The budget at tt, slow and fast (`records/budget.txt`) predicts no
+pull-in at any corner. The other records are the PD and OTA offset on the extracted cells, trim under mismatch
 at slow and fast (every sample locks), the PD null at slow and fast, trim and lock between the band
-centres, the lock range at fast (no figure) and the crossed corners. The design notes in
+centres, the lock range at fast (no figure) and the crossed corners. These records are schematic but
+the offset, which was run on the extracted PD, filter and OTA. The design notes in
 `doc/design_notes.rst` explain them.
 
 ## Set-up and use
@@ -129,15 +142,16 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 ## Runtime
 
 From the CI run on a clean clone of the final commit, on 8 cores with nothing else running (one ngspice
-thread a run). The CPU times of the lock bench are those it prints; the others were not recorded per
+thread a run). The CPU times of the lock bench are those it prints. The others were not recorded per
 run.
 
 | Bench | CPU time in the CI run | Budget |
 |---|---|---|
-| lock | 4.8 to 5.7 CPU-minutes a point at tt and slow, 6.5 to 7.4 at fast (the trim walks two or three codes), 52.0 for 9 points | 6 a point, 54 in all |
+| lock | 5.0 to 5.8 CPU-minutes a point at tt (10 and 12 GHz) and slow, 6.5 to 7.0 at fast and at tt, 11 GHz (the trim runs a third code), 54.5 for 9 points | 6 a point, 54 in all |
 | lockrange | not recorded (it stops at its centre check) | 10 |
-| lock_typ, startup, faults | not recorded per run | 18 + 6, and the faults |
+| lock_typ, startup, faults, the drawn cells' rows | not recorded per run | 18 + 6, and the faults |
 | model | not built | 18 |
 
-The sign-off took 748 s for the rows and 254 s for the faults, and the whole CI run 17 minutes of
-wall time. Its total CPU time was not recorded.
+The whole CI run took 18.7 minutes of wall time and about 101 CPU-minutes (user and system time). The lock
+bench misses its 6 CPU-minutes at four of nine points, which is listed in `signoff/pending`
+(lock_bench_cpu).
