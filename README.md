@@ -141,17 +141,18 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 
 ## Runtime
 
-From the CI run on a clean clone of the final commit, on 8 cores with nothing else running (one ngspice
-thread a run). The CPU times of the lock bench are those it prints. The others were not recorded per
-run.
+From two CI runs on clean clones of the same circuit (the second differs only in these documents), on
+8 cores with no other run of ours (one ngspice thread a run). Their figures agree to the last digit,
+but their CPU times differ by a quarter, so the machine's speed varied. The CPU times of the lock
+bench are those it prints. The others were not recorded per run.
 
 | Bench | CPU time in the CI run | Budget |
 |---|---|---|
-| lock | 5.0 to 5.8 CPU-minutes a point at tt (10 and 12 GHz) and slow, 6.5 to 7.0 at fast and at tt, 11 GHz (the trim runs a third code), 54.5 for 9 points | 6 a point, 54 in all |
+| lock | first run: 5.0 to 5.8 CPU-minutes a point at tt (10 and 12 GHz) and slow, 6.5 to 7.0 at fast and at tt, 11 GHz (the trim runs a third code), 54.5 for 9 points; second run: 6.2 to 9.4, 68.4 for 9 points | 6 a point, 54 in all |
 | lockrange | not recorded (it stops at its centre check) | 10 |
 | lock_typ, startup, faults, the drawn cells' rows | not recorded per run | 18 + 6, and the faults |
 | model | not built | 18 |
 
-The whole CI run took 18.7 minutes of wall time and about 101 CPU-minutes (user and system time). The lock
-bench misses its 6 CPU-minutes at four of nine points, which is listed in `signoff/pending`
-(lock_bench_cpu).
+The whole CI run took 18.7 and 26.1 minutes of wall time and about 101 and 127 CPU-minutes (user and
+system time). The lock bench misses its 6 CPU-minutes at four and at seven of nine points, and CI its
+100 CPU-minutes, which is listed in `signoff/pending` (lock_bench_cpu).
