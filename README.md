@@ -154,5 +154,5 @@ bench are those it prints. The others were not recorded per run.
 | model | not built | 18 |
 
 The whole CI run took 18.7 and 26.1 minutes of wall time and about 101 and 127 CPU-minutes (user and
-system time). The lock bench misses its 6 CPU-minutes at four and at seven of nine points, and CI its
+system time). The lock bench misses its 6 CPU-minutes at four and at all nine of nine points, and CI its
 100 CPU-minutes, which is listed in `signoff/pending` (lock_bench_cpu).
