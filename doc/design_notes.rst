@@ -583,9 +583,10 @@ What the extraction did to the macro's rows (CI run of the previous commit on th
 the CI runs of the drawn cells, 10 / 11 / 12 GHz): lock_typical went from 0.12 to 0.15 degrees, and
 lock_drift from 0.19 / 0.76 / 1.42 to 0.30 / 0.98 / 1.66 degrees at tt, from 1.71 / 3.08 / 4.52 to
 2.01 / 3.45 / 4.76 degrees at slow and from 0.41 / 0.48 / 0.38 to 0.39 / 2.34 / 0.34 degrees at fast.
-The spur improved at 11 and 12 GHz by up to 4.6 dB (-47.2 against -42.6 dBc at tt, 12 GHz) and stayed
-at -40.2 dBc at fast, 10 GHz. Swing, VCTRL, power and the HBT voltages moved by less than 1 %, and
-lock_mismatch fell from 0.21 to 0.13 degrees at most. Every row met before is met, and slow at
+The spur improved at 11 and 12 GHz by up to 4.6 dB (-47.2 against -42.6 dBc at tt, 12 GHz) and
+stayed within 0.3 dB at 10 GHz (-40.2 dBc at fast). The trimmed VCTRL moved by 0.2 points of VDD
+or less, except at fast, 11 GHz (49.3 to 52.1 %). Swing moved by less than 1 %, power and the
+largest HBT voltage not at all, and lock_mismatch fell from 0.21 to 0.13 degrees at most. Every row met before is met, and slow at
 12 GHz, 0.24 degrees from its 5 degree limit, has the least margin. We have not traced which part of
 the extraction moved each row.
 
