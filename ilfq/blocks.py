@@ -45,19 +45,50 @@ def deck(bench, corner, overrides):
             + body.replace("\n.end\n", f"\n{params}\n.end\n"))
 
 
-def pd_point(corner, theta, work, f_inj=F_INJ):
-    folder = Path(work) / f"pd_null_{theta:+.0f}"
-    ngspice.run(deck("pd_null.sp", corner, {"theta": theta, "finj": f_inj}), folder, "pd_null")
-    waves = measure.read_table(folder / "pd_null.txt")
+def point_figures(waves, f_inj):
+    """VDN-VDP, the injector's phase against OUTP and the replica's current, averaged over 24 tone periods."""
     time = waves["time"]
     # 24 tone periods fit in the run down to 2.5 GHz
-    t_end = 10e-9 + 24 / f_inj
-    grid = numpy.linspace(10e-9, t_end, 24 * 512, endpoint=False)
+    grid = numpy.linspace(10e-9, 10e-9 + 24 / f_inj, 24 * 512, endpoint=False)
+    if time[0] > grid[0] or time[-1] < grid[-1]:
+        raise measure.MeasureError(f"the run covers {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
+                                   f"not the window from 10 ns on")
     vd = numpy.interp(grid, time, waves["v(vdn)"] - waves["v(vdp)"]).mean()
     angle = injection_phase_deg(grid, numpy.interp(grid, time, waves["ic"]),
                                 numpy.interp(grid, time, waves["v(outp)"]), f_inj)
-    replica = numpy.interp(grid, time, waves["icr"]).mean()
-    return theta, vd, angle, replica
+    return float(vd), angle, float(numpy.interp(grid, time, waves["icr"]).mean())
+
+
+def pd_point(corner, theta, work, f_inj=F_INJ):
+    folder = Path(work) / f"pd_null_{theta:+.0f}"
+    ngspice.run(deck("pd_null.sp", corner, {"theta": theta, "finj": f_inj}), folder, "pd_null")
+    return (theta, *point_figures(measure.read_table(folder / "pd_null.txt"), f_inj))
+
+
+def null_figures(theta, vd, angle):
+    """The PD's null, the injector's in-phase point, their difference and K_PD from a sweep of theta.
+
+    THETA is a whole turn in degrees at equal steps, VD the PD output (VDN-VDP) in volts and ANGLE the
+    injector's phase against OUTP in degrees. The loop settles where VD falls through zero, the way the
+    top level wires the OTA. The injector's phase falls as theta rises, so its wrap from -180 to +180
+    is a rise and is passed over. The first point is repeated one turn on, so a null near +-180
+    degrees is found too.
+    """
+    theta, vd, angle = (numpy.asarray(values, dtype=float) for values in (theta, vd, angle))
+    step = theta[1] - theta[0] if len(theta) > 1 else 0.0
+    if (step <= 0 or not len(theta) == len(vd) == len(angle) or abs(len(theta) * step - 360) > 1e-6
+            or not numpy.allclose(numpy.diff(theta), step)):
+        raise ValueError(f"the sweep is not one turn at equal steps ({len(theta)} points)")
+    if not numpy.all(numpy.isfinite(vd)) or not numpy.all(numpy.isfinite(angle)):
+        raise ValueError("the sweep holds a value that is not a number")
+    closed = numpy.append(theta, theta[0] + 360)
+    null = (zero_crossing(closed, numpy.append(vd, vd[0]), rising=False) + 180) % 360 - 180
+    in_phase = (zero_crossing(closed, numpy.append(angle, angle[0]), rising=False) + 180) % 360 - 180
+    nearest = numpy.argmin(abs((theta - null + 180) % 360 - 180))
+    slope = (vd[(nearest + 1) % len(vd)] - vd[nearest - 1]) / (2 * numpy.radians(step))
+    return {"pd_null_deg": float(null), "injector_in_phase_deg": float(in_phase),
+            "null_error_deg": float((null - in_phase + 180) % 360 - 180),
+            "kpd_mv_per_rad": float(abs(slope) * 1e3), "vpk_mv": float((vd.max() - vd.min()) / 2 * 1e3)}
 
 
 def injection_phase_deg(grid, collector, outp, f_inj):
@@ -88,26 +119,10 @@ def pd_null(corner, work, step=15, f_inj=F_INJ):
     thetas = list(range(-180, 180, step))
     with ThreadPoolExecutor(2) as pool:
         rows = list(pool.map(lambda theta: pd_point(corner, theta, work, f_inj), thetas))
-    x = numpy.array([row[0] for row in rows])
-    vd = numpy.array([row[1] for row in rows])
-    angle = numpy.array([row[2] for row in rows])
     for theta, v, a, _ in rows:
         print(f"theta {theta:+5.0f} deg  VDN-VDP {v * 1e3:+7.2f} mV  injector pulse against V(OUTP) {a:+7.1f} deg")
-
-    # The loop settles where VDN-VDP falls through zero, the way the top level wires the OTA: the whole
-    # circuit locks there (lock_typ at tt, 11 GHz), next to the injector's in-phase point. The injector's
-    # phase falls as theta rises, so its wrap from -180 to +180 is a rise and is passed over. The first
-    # point is repeated one turn on, so a null near +-180 degrees is found too.
-    closed = numpy.append(x, x[0] + 360)
-    null = (zero_crossing(closed, numpy.append(vd, vd[0]), rising=False) + 180) % 360 - 180
-    in_phase = (zero_crossing(closed, numpy.append(angle, angle[0]), rising=False) + 180) % 360 - 180
-    error = (null - in_phase + 180) % 360 - 180
-    nearest = numpy.argmin(abs((x - null + 180) % 360 - 180))
-    step_rad = numpy.radians(step)
-    slope = (vd[(nearest + 1) % len(vd)] - vd[nearest - 1]) / (2 * step_rad)
-    figures = {"pd_null_deg": null, "injector_in_phase_deg": in_phase, "null_error_deg": error,
-               "kpd_mv_per_rad": abs(slope) * 1e3, "vpk_mv": (vd.max() - vd.min()) / 2 * 1e3,
-               "replica_current_ua": float(numpy.mean([row[3] for row in rows])) * 1e6}
+    figures = null_figures([row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows])
+    figures["replica_current_ua"] = float(numpy.mean([row[3] for row in rows])) * 1e6
     for name in ("pd_null_deg", "injector_in_phase_deg", "null_error_deg"):
         print(f"{name} = {figures[name]:.2f}")
     print(f"kpd_mv_per_rad = {figures['kpd_mv_per_rad']:.1f}")

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from ilfq import blocks, lock, measure, ngspice
+from ilfq import lock, measure, ngspice
+from ilfq.blocks import null_figures, point_figures
 
 ROOT = ngspice.ROOT
 TEMPLATE = ROOT / "benches/pd_null.sp"
@@ -54,44 +55,6 @@ def with_blocks(netlist, folder=ROOT / "cells", names=AROUND):
             except OSError as error:
                 raise BenchError(f"cannot read {path}: {error.strerror}") from None
     return "\n".join(texts)
-
-
-# --- figures -------------------------------------------------------------------------------------
-
-def point_figures(waves, f_inj):
-    """VDN-VDP, the injector's phase against OUTP and the replica's current, averaged over 24 tone periods."""
-    time = waves["time"]
-    grid = numpy.linspace(10e-9, 10e-9 + 24 / f_inj, 24 * 512, endpoint=False)
-    if time[0] > grid[0] or time[-1] < grid[-1]:
-        raise measure.MeasureError(f"the run covers {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
-                                   f"not the window from 10 ns on")
-    vd = numpy.interp(grid, time, waves["v(vdn)"] - waves["v(vdp)"]).mean()
-    angle = blocks.injection_phase_deg(grid, numpy.interp(grid, time, waves["ic"]),
-                                       numpy.interp(grid, time, waves["v(outp)"]), f_inj)
-    return float(vd), angle, float(numpy.interp(grid, time, waves["icr"]).mean())
-
-
-def null_figures(theta, vd, angle, step=STEP_DEG):
-    """The PD's null, the injector's in-phase point, their difference and K_PD from a sweep of theta.
-
-    THETA is a whole turn in degrees at STEP, VD the PD output (VDN-VDP) in volts and ANGLE the
-    injector's phase against OUTP in degrees. The loop settles where VD falls through zero; the
-    injector's phase falls as theta rises, and its wrap from -180 to +180 is a rise, so it is passed
-    over. The first point is repeated one turn on, so a null near +-180 degrees is found too.
-    """
-    theta, vd, angle = (numpy.asarray(values, dtype=float) for values in (theta, vd, angle))
-    if not (len(theta) == len(vd) == len(angle) == round(360 / step)) or not numpy.allclose(numpy.diff(theta), step):
-        raise ValueError(f"the sweep is not one turn of {round(360 / step)} points at {step} degree steps")
-    if not numpy.all(numpy.isfinite(vd)) or not numpy.all(numpy.isfinite(angle)):
-        raise ValueError("the sweep holds a value that is not a number")
-    closed = numpy.append(theta, theta[0] + 360)
-    null = (blocks.zero_crossing(closed, numpy.append(vd, vd[0]), rising=False) + 180) % 360 - 180
-    in_phase = (blocks.zero_crossing(closed, numpy.append(angle, angle[0]), rising=False) + 180) % 360 - 180
-    nearest = numpy.argmin(abs((theta - null + 180) % 360 - 180))
-    slope = (vd[(nearest + 1) % len(vd)] - vd[nearest - 1]) / (2 * numpy.radians(step))
-    return {"pd_null_deg": float(null), "injector_in_phase_deg": float(in_phase),
-            "null_error_deg": float((null - in_phase + 180) % 360 - 180),
-            "kpd_mv_per_rad": float(abs(slope) * 1e3), "vpk_mv": float((vd.max() - vd.min()) / 2 * 1e3)}
 
 
 # --- run -----------------------------------------------------------------------------------------

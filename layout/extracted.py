@@ -41,9 +41,12 @@ def number(text):
 
 def merge_fingers(netlist):
     """The netlist with parallel MOS fingers merged and shorted dummies dropped (see above)."""
-    out, groups, order = [], {}, []
+    out, groups, subckt = [], {}, 0
     for line in re.sub(r"\n\+", " ", netlist).split("\n"):
         words = line.split()
+        # fingers merge within one subcircuit only
+        if words[:1] and words[0].lower() in (".subckt", ".ends"):
+            subckt += 1
         if len(words) < 6 or not words[0].lower().startswith("x") or not MOS.match(words[5]):
             out.append(line)
             continue
@@ -63,11 +66,10 @@ def merge_fingers(netlist):
             params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
             params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
         rest = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",)))
-        key = (d.lower(), g.lower(), s.lower(), b.lower(), model.lower(), rest)
+        key = (subckt, d.lower(), g.lower(), s.lower(), b.lower(), model.lower(), rest)
         if key not in groups:
             groups[key] = {"name": name, "nets": (d, g, s, b), "model": model, "rest": rest, "ng": 0,
                            **{k: 0.0 for k in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["ng"] += int(number(params.get("ng", "1")))
@@ -130,7 +132,6 @@ def restore_thermal(netlist, settings, cell="ilfq_pd"):
     return "\n".join(lines)
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m layout.extracted", description=__doc__.splitlines()[0])
     parser.add_argument("cell")
@@ -140,15 +141,15 @@ def main(argv=None):
     try:
         schematic = (ROOT / "cells" / f"{options.cell}.spice").read_text()
         netlist = (folder / f"{options.cell}.spice").read_text()
-        text = restore_thermal(merge_fingers(netlist), thermal_settings(schematic, options.cell), options.cell)
+        settings = thermal_settings(schematic, options.cell)
+        text = restore_thermal(merge_fingers(netlist), settings, options.cell)
     except (OSError, NetlistError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     out = folder / f"{options.cell}_sim.spice"
     out.write_text(text)
     devices = len([line for line in subcircuit(text, options.cell) if line.lower().startswith("x")])
-    print(f"{options.cell}: {devices} devices, thermal settings of "
-          f"{len(thermal_settings(schematic, options.cell))} HBTs -> {out}")
+    print(f"{options.cell}: {devices} devices, thermal settings of {len(settings)} HBTs -> {out}")
     return 0
 
 

@@ -114,3 +114,9 @@ def test_numbers_read_their_suffix():
     assert extracted.number("1e-15") == pytest.approx(1e-15)
     with pytest.raises(extracted.NetlistError):
         extracted.number("5x")
+
+
+def test_fingers_of_two_subcircuits_stay_apart():
+    two = FINGERS + FINGERS.replace("ilfq_ota", "other")
+    assert len(devices(extracted.merge_fingers(two))) == 3
+    assert extracted.merge_fingers(two).count("ng=2") == 2
