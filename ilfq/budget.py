@@ -70,7 +70,7 @@ def kvco_at(control, frequency, f_target, span=0.02):
 
 def corner_runs(corner, work, log):
     """Every block run of the budget at one corner, and the budget at 10 and 12 GHz."""
-    from ilfq import injector, lock, loop_blocks, pullin
+    from ilfq import decks, injector, loop_blocks, pullin
 
     work = Path(work) / corner
     found = {}
@@ -80,8 +80,8 @@ def corner_runs(corner, work, log):
     found.update(loop_blocks.offset_figures(corner, work / "offset"))
     rows = {}
     for fout in FOUTS:
-        setup = lock.standalone(corner, fout, work / f"{fout:g}ghz", "budget")
-        runner = lock.Runner(setup, log, probes=[lock.PROBE])
+        setup = decks.standalone(corner, fout, work / f"{fout:g}ghz", "budget")
+        runner = decks.Runner(setup, log, probes=[decks.PROBE])
         code = bands.start_code(fout, bands.read_bands())
         control, frequency = pullin.tuning(runner, code, setup)
         kvco = kvco_at(control, frequency, fout * 1e9)

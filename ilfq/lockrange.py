@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from ilfq import bands, figures, lock, measure, trim
+from ilfq import bands, decks, figures, lock, measure, trim
 
 FOUT_GHZ = 11.0
 SPANS = (0.015, 0.03)
@@ -16,7 +16,7 @@ END_SPREAD_V = 2e-3
 PROBE = "xdut.vctrl"
 
 
-class NotBracketed(lock.BenchError):
+class NotBracketed(decks.BenchError):
     pass
 
 
@@ -58,7 +58,7 @@ def lock_range(locked, centre, spans=SPANS, steps=STEPS):
     last tone that did.
     """
     if not locked(centre):
-        raise lock.BenchError("the centre tone does not lock with the control held")
+        raise decks.BenchError("the centre tone does not lock with the control held")
     edges = []
     for sign in (-1, 1):
         inside = centre
@@ -87,17 +87,17 @@ def free_running_point(runner, setup, code, log):
     waves = run(code)
     if end_spread(waves, setup.f_inj) >= END_SPREAD_V and waves["time"][-1] < lock.SETTLE_LIMIT * (1 - 1e-9):
         vstart = average(waves["time"], waves[f"v({PROBE})"], *last_cycles(waves["time"], setup.f_inj))
-        overrides = dict(finj=setup.f_inj, code=code, tstop=lock.SETTLE_LIMIT, vstart=vstart, powerup=lock.POWERUP)
+        overrides = dict(finj=setup.f_inj, code=code, tstop=lock.SETTLE_LIMIT, vstart=vstart, powerup=decks.POWERUP)
         _, waves = runner.run(f"settle_code{code}_again", overrides)
 
     time, vtest = waves["time"], waves["v(vtest)"]
     try:
         settle_time, _ = trim.settled(time, vtest, blank=trim.START_BLANK)
     except trim.NotSettled as error:
-        raise lock.BenchError(f"VTEST at code {code}: {error}") from None
+        raise decks.BenchError(f"VTEST at code {code}: {error}") from None
     spread = end_spread(waves, setup.f_inj)
     if not spread < END_SPREAD_V:
-        raise lock.BenchError(f"VTEST at code {code} still moves by {spread * 1e3:.1f} mV over the last "
+        raise decks.BenchError(f"VTEST at code {code} still moves by {spread * 1e3:.1f} mV over the last "
                               f"{figures.DRIFT_CYCLES} tone cycles of the settle run")
 
     hold = average(time, waves[f"v({PROBE})"], *last_cycles(time, setup.f_inj))
@@ -105,7 +105,7 @@ def free_running_point(runner, setup, code, log):
     log(f"code {code}: VTEST quiet after {settle_time * 1e9:.1f} ns, VCTRL {hold:.4f} V at the end, "
         f"drift {drift:.2f} deg")
     if not drift < LOCKED_DEG:
-        raise lock.BenchError(f"the closed loop at code {code} is not locked at the centre tone "
+        raise decks.BenchError(f"the closed loop at code {code} is not locked at the centre tone "
                               f"(drift {drift:.1f} deg), so there is no lock range to measure")
     return hold
 
@@ -119,8 +119,8 @@ def end_spread(waves, f_inj):
 def held_runner(runner, code, hold, log):
     """locked(f_inj): a run with VCTRL held, short because only the last 20 cycles are judged."""
     def locked(f_inj):
-        overrides = dict(finj=f_inj, code=code, tstop=CYCLES / f_inj, vstart=hold, powerup=lock.POWERUP)
-        _, waves = runner.run(f"held_{f_inj / 1e6:.3f}mhz", overrides, [f"vhold {PROBE} 0 dc {lock.number(hold)}"])
+        overrides = dict(finj=f_inj, code=code, tstop=CYCLES / f_inj, vstart=hold, powerup=decks.POWERUP)
+        _, waves = runner.run(f"held_{f_inj / 1e6:.3f}mhz", overrides, [f"vhold {PROBE} 0 dc {decks.number(hold)}"])
         drift = drift_deg(waves, f_inj)
         verdict = drift < LOCKED_DEG
         log(f"tone {f_inj / 1e9:.6f} GHz: drift {drift:.2f} deg, {'locked' if verdict else 'not locked'}")
@@ -130,7 +130,7 @@ def held_runner(runner, code, hold, log):
 
 def lockrange(setup, log):
     code = bands.start_code(setup.fout_ghz, bands.read_bands())
-    runner = lock.Runner(setup, log, probes=[PROBE])
+    runner = decks.Runner(setup, log, probes=[PROBE])
     log(f"lockrange: {setup.corner}, VDD {setup.vdd:g} V, tone {setup.f_inj / 1e9:.4f} GHz, code {code}")
 
     hold = free_running_point(runner, setup, code, log)
@@ -144,16 +144,16 @@ def lockrange(setup, log):
         "vctrl_held_v": hold,
         "code": code,
     }
-    return lock.checked(found)
+    return decks.checked(found)
 
 
 def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
-    parser = lock.arguments("lockrange", "Lock edges of the injection with VCTRL held.")
+    parser = decks.arguments("lockrange", "Lock edges of the injection with VCTRL held.")
     options = parser.parse_args(argv)
     try:
-        setup = lock.setup_from(options, environ, "lockrange", default_fout=FOUT_GHZ)
-        found = lockrange(setup, lock.logger(setup.work / "lockrange.log"))
+        setup = decks.setup_from(options, environ, "lockrange", default_fout=FOUT_GHZ)
+        found = lockrange(setup, decks.logger(setup.work / "lockrange.log"))
     except lock.FAILURES as error:
         print(f"lockrange: {error}", file=sys.stderr)
         return 1

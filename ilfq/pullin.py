@@ -8,7 +8,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ilfq import bands, lock, measure, ngspice, sweeps
+from ilfq import bands, decks, measure, ngspice, sweeps
 
 ROOT = ngspice.ROOT
 OFFSET = 0.04
@@ -33,14 +33,14 @@ def tuning(runner, code, setup):
     """Free-running frequency against VCTRL at CODE, tone absent and VCTRL driven by the bench."""
     low, high = (share * setup.vdd for share in SWEEP_SPAN)
     stop = SWEEP_HOLD + SWEEP_RAMP
-    ramp = (f"vhold {lock.PROBE} 0 pwl(0 {lock.number(low)} {lock.number(SWEEP_HOLD)} {lock.number(low)} "
-            f"{lock.number(stop)} {lock.number(high)})")
+    ramp = (f"vhold {decks.PROBE} 0 pwl(0 {decks.number(low)} {decks.number(SWEEP_HOLD)} {decks.number(low)} "
+            f"{decks.number(stop)} {decks.number(high)})")
     # from rest, the tank nodes 50 mV apart at the operating point, so the oscillator starts without
     # the tone; from a supply ramp the varactor gate bias still creeps through the sweep
-    kick = f".ic v(outp)={lock.number(setup.vdd + 0.025)} v(outn)={lock.number(setup.vdd - 0.025)}"
+    kick = f".ic v(outp)={decks.number(setup.vdd + 0.025)} v(outn)={decks.number(setup.vdd - 0.025)}"
     overrides = dict(finj=setup.f_inj, code=code, tstop=stop, vstart=low, powerup=0, atone=0)
     _, waves = runner.run(f"sweep_code{code}", overrides, [ramp, kick])
-    return measure.tuning_curve(waves["time"], waves["vdiff"], waves[f"v({lock.PROBE})"], SWEEP_HOLD, stop)
+    return measure.tuning_curve(waves["time"], waves["vdiff"], waves[f"v({decks.PROBE})"], SWEEP_HOLD, stop)
 
 
 def starts(runner, setup, log):
@@ -67,13 +67,13 @@ def starts(runner, setup, log):
                           for side in (1, -1)}
         if code in tried or code not in bands.CODES:
             break
-    raise lock.BenchError(f"no code of {tried} tunes over 4 x f_inj +- {100 * OFFSET:g} % "
+    raise decks.BenchError(f"no code of {tried} tunes over 4 x f_inj +- {100 * OFFSET:g} % "
                           f"within VCTRL {SWEEP_SPAN[0]:g} to {SWEEP_SPAN[1]:g} x VDD")
 
 
 def pull_in(runner, setup, code, vstart, side):
     """Time from power-up, VCTRL started at VSTART, to lock, and the offsets seen early and at the end."""
-    overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=lock.POWERUP)
+    overrides = dict(finj=setup.f_inj, code=code, tstop=PULL_IN_STOP, vstart=vstart, powerup=decks.POWERUP)
     _, waves = runner.run(f"pullin_{'above' if side > 0 else 'below'}", overrides)
     time, vdiff = waves["time"], waves["vdiff"]
     target = 4 * setup.f_inj
@@ -91,7 +91,7 @@ def patched_cells(patch, work):
     done = subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(Path(patch).resolve())],
                           capture_output=True, text=True)
     if done.returncode != 0:
-        raise lock.BenchError(f"{patch} does not apply: {done.stdout}{done.stderr}".strip())
+        raise decks.BenchError(f"{patch} does not apply: {done.stdout}{done.stderr}".strip())
     return copy / "cells"
 
 
@@ -100,19 +100,19 @@ def one_point(corner, fout_ghz, work, patch=None, log=print):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     cells = patched_cells(patch, work) if patch else ROOT / "cells"
-    setup = lock.standalone(corner, fout_ghz, work, "pullin", cells=cells)
-    runner = lock.Runner(setup, log, probes=[lock.PROBE])
+    setup = decks.standalone(corner, fout_ghz, work, "pullin", cells=cells)
+    runner = decks.Runner(setup, log, probes=[decks.PROBE])
     label = f"{corner:4s} {fout_ghz:4.1f} GHz" + (f" {Path(patch).stem}" if patch else "")
     try:
         code, controls = starts(runner, setup, log)
-    except (lock.BenchError, measure.MeasureError, ngspice.SimulationError) as error:
+    except (decks.BenchError, measure.MeasureError, ngspice.SimulationError) as error:
         return [f"{label}  no start: {error}"]
     lines = []
     for side, vstart in controls.items():
         where = f"{label}  {side * 100 * OFFSET:+.0f} %  code {code:2d}  VCTRL {vstart:.3f} V"
         try:
             locked, early, late = pull_in(runner, setup, code, vstart, side)
-        except (lock.BenchError, measure.MeasureError, ngspice.SimulationError) as error:
+        except (decks.BenchError, measure.MeasureError, ngspice.SimulationError) as error:
             lines.append(f"{where}  failed: {error}")
             continue
         where += f"  {100 * early:+5.1f} % at 5-15 ns"

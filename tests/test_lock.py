@@ -9,8 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ilfq import lock, ngspice, trim  # noqa: E402
-from ilfq.lock import BenchError  # noqa: E402
+from ilfq import decks, lock, ngspice, trim  # noqa: E402
+from ilfq.decks import BenchError  # noqa: E402
 
 TEMPLATE = """* a title that must go
 .include ../cells/ilfq.spice
@@ -35,7 +35,7 @@ OVERRIDES = dict(finj=2.6e9, code=9, tstop=80e-9, vstart=0.5823)
 
 
 def build(template=TEMPLATE, **keywords):
-    return lock.build_deck(template, Path("/h/header.spice"), Path("/n/cells.spice"), BANDS, OVERRIDES, **keywords)
+    return decks.build_deck(template, Path("/h/header.spice"), Path("/n/cells.spice"), BANDS, OVERRIDES, **keywords)
 
 
 def lines(deck):
@@ -52,11 +52,11 @@ def test_title_is_replaced():
 
 def test_includes_are_replaced_in_place():
     deck = lines(build())
-    assert not any("ilfq.spice" in line and "cells.spice" not in line and str(lock.TOP) not in line for line in deck)
+    assert not any("ilfq.spice" in line and "cells.spice" not in line and str(decks.TOP) not in line for line in deck)
     assert not any("bands.inc" in line for line in deck)
     start = deck.index('.include "/h/header.spice"')
     assert deck[start + 1] == '.include "/n/cells.spice"'
-    assert deck[start + 2] == f'.include "{lock.TOP}"'
+    assert deck[start + 2] == f'.include "{decks.TOP}"'
     assert deck[start + 3:start + 5] == BANDS
     assert start < deck.index(".param finj=2.75e9")
 
@@ -113,7 +113,7 @@ def test_probes_need_the_save_and_wrdata_lines(command):
 
 
 def test_the_project_template_builds():
-    deck = lock.build_deck(lock.read_template(), Path("/h"), Path("/n"), lock.band_lines(), OVERRIDES)
+    deck = decks.build_deck(decks.read_template(), Path("/h"), Path("/n"), decks.band_lines(), OVERRIDES)
     assert deck.count(".include") == 3
     assert ".param code_11g0" in deck
     assert lines(deck)[-2].startswith(".param finj=2600000000 code=9 ")
@@ -133,7 +133,7 @@ def signoff_environment(tmp_path, **changes):
 
 @pytest.mark.parametrize("fout, tone", [("10", 2.5e9), ("11.0", 2.75e9), ("12", 3.0e9)])
 def test_tone_is_a_quarter_of_the_output(tmp_path, fout, tone):
-    setup = lock.from_signoff(signoff_environment(tmp_path, SIGNOFF_FOUT_GHZ=fout))
+    setup = decks.from_signoff(signoff_environment(tmp_path, SIGNOFF_FOUT_GHZ=fout))
     assert setup.f_inj == pytest.approx(tone, rel=1e-12)
     assert setup.vdd == 1.14
     assert setup.work == tmp_path.resolve()
@@ -142,18 +142,18 @@ def test_tone_is_a_quarter_of_the_output(tmp_path, fout, tone):
 @pytest.mark.parametrize("fout", ["9.9", "12.1", "2.75", "nan", "eleven", ""])
 def test_a_tone_out_of_range_is_refused(tmp_path, fout):
     with pytest.raises(BenchError):
-        lock.from_signoff(signoff_environment(tmp_path, SIGNOFF_FOUT_GHZ=fout))
+        decks.from_signoff(signoff_environment(tmp_path, SIGNOFF_FOUT_GHZ=fout))
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"])
 def test_a_missing_signoff_variable_is_refused(tmp_path, name):
     with pytest.raises(BenchError, match=name):
-        lock.from_signoff(signoff_environment(tmp_path, **{name: None}))
+        decks.from_signoff(signoff_environment(tmp_path, **{name: None}))
 
 
 def test_a_header_file_that_is_not_there_is_refused(tmp_path):
     with pytest.raises(BenchError, match="does not exist"):
-        lock.from_signoff(signoff_environment(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none.spice")))
+        decks.from_signoff(signoff_environment(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none.spice")))
 
 
 def test_missing_header_outside_corner_mode_exits_non_zero(tmp_path, capsys):
@@ -176,12 +176,12 @@ def test_unknown_corner_exits_non_zero(tmp_path, capsys):
 
 
 def test_standalone_setup_uses_kit_header_and_the_six_cells(tmp_path):
-    setup = lock.standalone("slow", 12.0, tmp_path)
+    setup = decks.standalone("slow", 12.0, tmp_path)
     header = setup.header.read_text()
     assert header.startswith(ngspice.kit_header("slow"))
-    assert f'.include "{lock.COIL}"' in header
+    assert f'.include "{decks.COIL}"' in header
     netlist = setup.netlist.read_text()
-    for cell in lock.CELLS:
+    for cell in decks.CELLS:
         assert f".subckt {cell} " in netlist
     assert ".subckt ilfq " not in netlist
     assert setup.vdd == 1.14 and setup.f_inj == 3.0e9
@@ -260,10 +260,10 @@ def test_end_average_over_the_last_twenty_cycles():
 
 
 def test_a_figure_without_value_fails():
-    assert lock.checked({"drift_deg": 1.5, "code": 7}) == {"drift_deg": 1.5, "code": 7}
+    assert decks.checked({"drift_deg": 1.5, "code": 7}) == {"drift_deg": 1.5, "code": 7}
     for bad in (float("nan"), float("inf"), float("-inf")):
         with pytest.raises(BenchError, match="spur_dbc"):
-            lock.checked({"drift_deg": 1.5, "spur_dbc": bad})
+            decks.checked({"drift_deg": 1.5, "spur_dbc": bad})
 
 
 # --- failing simulations -------------------------------------------------------------------------
@@ -329,5 +329,5 @@ def test_a_run_by_hand_on_a_missing_extraction_fails(monkeypatch, tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     monkeypatch.setattr(blocks, "ROOT", tmp_path)
     monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_pd")
-    with pytest.raises(lock.BenchError, match="no extraction of ilfq_pd"):
-        lock.standalone("tt", 11.0, work=tmp_path / "run")
+    with pytest.raises(decks.BenchError, match="no extraction of ilfq_pd"):
+        decks.standalone("tt", 11.0, work=tmp_path / "run")

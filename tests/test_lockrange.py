@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ilfq import bands, lock, lockrange, ngspice  # noqa: E402
+from ilfq import bands, decks, lock, lockrange, ngspice  # noqa: E402
 from ilfq.lockrange import NotBracketed  # noqa: E402
 
 CENTRE = 2.75e9
@@ -170,7 +170,7 @@ class Settle:
 
 
 def setup(tmp_path):
-    return lock.Setup(tmp_path / "h", tmp_path / "n", 1.2, 11.0, tmp_path, "tt")
+    return decks.Setup(tmp_path / "h", tmp_path / "n", 1.2, 11.0, tmp_path, "tt")
 
 
 def test_vctrl_is_held_at_the_end_of_the_settle_run(tmp_path, monkeypatch):
@@ -203,16 +203,16 @@ def test_vctrl_still_moving_at_the_end_gets_a_longer_run(tmp_path, monkeypatch):
 
 def test_vctrl_still_moving_after_the_longer_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "settle_runner", lambda *arguments, **keywords: Settle(0, creep=0.5e6))
-    with pytest.raises(lock.BenchError, match="still moves"):
+    with pytest.raises(decks.BenchError, match="still moves"):
         lockrange.free_running_point(Again(creep=0.5e6), setup(tmp_path), 7, lambda line: None)
 
 
 def test_a_centre_that_does_not_lock_with_the_control_held_fails():
-    with pytest.raises(lock.BenchError, match="centre tone does not lock"):
+    with pytest.raises(decks.BenchError, match="centre tone does not lock"):
         lockrange.lock_range(window(1.001 * CENTRE, 1.01 * CENTRE), CENTRE)
 
 
 def test_a_centre_that_does_not_lock_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lock, "settle_runner", lambda *arguments, **keywords: Settle(10e6))
-    with pytest.raises(lock.BenchError, match="not locked at the centre"):
+    with pytest.raises(decks.BenchError, match="not locked at the centre"):
         lockrange.free_running_point(None, setup(tmp_path), 7, lambda line: None)

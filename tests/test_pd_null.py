@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ilfq import pd_null  # noqa: E402
+from ilfq import decks, pd_null  # noqa: E402
 from ilfq.measure import Table  # noqa: E402
 
 THETA = np.arange(-180, 180, float(pd_null.STEP_DEG))
@@ -100,6 +100,7 @@ def test_a_run_that_stops_early_fails():
 TEMPLATE = """* pd_null: title
 .include ../cells/ilfq_inj.spice
 .include ../cells/ilfq_pd.spice
+.include ../models/inductor3.spice
 .param theta=0
 vdd vdd 0 {vdd}
 .tran 1p 20n
@@ -108,19 +109,19 @@ vdd vdd 0 {vdd}
 
 
 def test_the_deck_takes_the_header_and_netlist_and_ends_with_the_overrides():
-    deck = pd_null.build_deck(TEMPLATE, Path("/h/header.spice"), Path("/w/cells.spice"), {"theta": -45, "finj": 2.75e9})
+    deck = decks.block_deck(TEMPLATE, Path("/h/header.spice"), Path("/w/cells.spice"), {"theta": -45, "finj": 2.75e9})
     lines = deck.splitlines()
     assert lines[0] == "* pd_null: title"
     assert lines[1:3] == ['.include "/h/header.spice"', '.include "/w/cells.spice"']
-    assert "../cells" not in deck
+    assert "../cells" not in deck and "inductor3" not in deck
     assert lines[-2:] == [".param theta=-45 finj=2750000000", ".end"]
 
 
 def test_a_deck_without_cell_includes_or_end_is_refused():
-    with pytest.raises(pd_null.BenchError, match="include"):
-        pd_null.build_deck("* t\n.tran 1p 1n\n.end\n", "h", "n", {})
-    with pytest.raises(pd_null.BenchError, match=".end"):
-        pd_null.build_deck("* t\n.include ../cells/ilfq_pd.spice\n.tran 1p 1n\n", "h", "n", {})
+    with pytest.raises(decks.BenchError, match="include"):
+        decks.block_deck("* t\n.tran 1p 1n\n.end\n", "h", "n", {})
+    with pytest.raises(decks.BenchError, match=".end"):
+        decks.block_deck("* t\n.include ../cells/ilfq_pd.spice\n.tran 1p 1n\n", "h", "n", {})
 
 
 # --- command line --------------------------------------------------------------------------------
@@ -142,12 +143,12 @@ def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
 def test_missing_blocks_come_from_the_cells_folder(tmp_path):
     (tmp_path / "ilfq_inj.spice").write_text(".subckt ilfq_inj a\n.ends ilfq_inj\n")
     (tmp_path / "ilfq_lpf.spice").write_text(".subckt ilfq_lpf a\n.ends ilfq_lpf\n")
-    text = pd_null.with_blocks(".subckt ilfq_pd a\n.ends ilfq_pd\n.SUBCKT ILFQ_LPF a\n.ends\n", tmp_path,
-                               ("ilfq_inj", "ilfq_lpf"))
+    text = decks.with_blocks(".subckt ilfq_pd a\n.ends ilfq_pd\n.SUBCKT ILFQ_LPF a\n.ends\n",
+                             ("ilfq_inj", "ilfq_lpf"), tmp_path)
     assert text.lower().count(".subckt ilfq_lpf") == 1
     assert ".subckt ilfq_inj a" in text
 
 
 def test_a_missing_block_file_is_an_error(tmp_path):
-    with pytest.raises(pd_null.BenchError, match="ilfq_bias"):
-        pd_null.with_blocks(".subckt ilfq_pd a\n.ends\n", tmp_path, ("ilfq_bias",))
+    with pytest.raises(decks.BenchError, match="ilfq_bias"):
+        decks.with_blocks(".subckt ilfq_pd a\n.ends\n", ("ilfq_bias",), tmp_path)
