@@ -18,7 +18,6 @@ TEMPLATE = ROOT / "benches/lock_typ.sp"
 TOP = ROOT / "cells/ilfq.spice"
 COIL = ROOT / "models/inductor3.spice"
 CELLS = ["ilfq_vco", "ilfq_inj", "ilfq_pd", "ilfq_lpf", "ilfq_ota", "ilfq_bias"]
-WAVES = "lock_typ.txt"
 PROBE = "xdut.vctrl"
 
 # Closed-loop runs start at power-up, VCTRL at its start value by .ic. From an operating point with
@@ -196,6 +195,14 @@ def band_lines(path=bands.TABLE):
     return [line for line in Path(path).read_text().splitlines() if line.strip()]
 
 
+def waves_file(template):
+    """The file that a template's one wrdata line writes."""
+    found = WRDATA.findall(template)
+    if len(found) != 1 or len(found[0].split()) < 3:
+        raise BenchError("the deck template needs exactly one 'wrdata FILE VECTORS' line")
+    return found[0].split()[1]
+
+
 def read_template(path=TEMPLATE):
     try:
         return Path(path).read_text()
@@ -212,6 +219,7 @@ class Runner:
         self.log = log
         self.probes = list(probes)
         self.template = read_template(template or TEMPLATE)
+        self.waves = waves_file(self.template)
         self.bands = band_lines()
         self.count = 0
         self.guard = threading.Lock()
@@ -239,12 +247,12 @@ class Runner:
         before = cpu_seconds()
         self.simulate(deck, folder)
         self.log(f"{folder.name}: {overrides['tstop'] * 1e9:.1f} ns in {cpu_seconds() - before:.0f} s CPU")
-        waves = measure.read_table(folder / WAVES)
+        waves = measure.read_table(folder / self.waves)
         stop = waves["time"][-1]
         if abs(stop - overrides["tstop"]) > 1e-3 * overrides["tstop"]:
             raise BenchError(f"{folder.name}: the run ends at {stop * 1e9:.2f} ns, "
                              f"not at the {overrides['tstop'] * 1e9:.2f} ns asked for")
-        return folder / WAVES, waves
+        return folder / self.waves, waves
 
     def run_block(self, label, bench, overrides, netlist=None, header=None):
         """A block bench from benches/ on the setup's header and netlist (or the ones given); returns its

@@ -331,3 +331,10 @@ def test_a_run_by_hand_on_a_missing_extraction_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("ILFQ_EXTRACTED", "ilfq_pd")
     with pytest.raises(decks.BenchError, match="no extraction of ilfq_pd"):
         decks.standalone("tt", 11.0, work=tmp_path / "run")
+
+
+def test_the_waveform_file_is_the_one_the_template_writes():
+    assert decks.waves_file(decks.read_template()) == "lock_typ.txt"
+    assert decks.waves_file(TEMPLATE.replace("lock_typ.txt", "held.txt")) == "held.txt"
+    with pytest.raises(BenchError, match="wrdata"):
+        decks.waves_file(TEMPLATE.replace("wrdata lock_typ.txt vdiff v(vtest)", ""))
