@@ -1,5 +1,6 @@
 * ota_ac: the OTA's mirror pole, the -3 dB frequency of v(x)/vin with VCTRL held at mid-rail, and its
 * transconductance into VCTRL
+.include ../cells/ilfq_ota.spice
 vdd vdd 0 {vdd}
 
 * 100 uA into IOTA, as the bias cell's xmp5 gives it; inputs at the PD outputs' level

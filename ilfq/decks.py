@@ -4,7 +4,6 @@ from a whole-circuit template or a block bench, each run in a numbered folder of
 import argparse
 import math
 import re
-import resource
 import sys
 import tempfile
 import threading
@@ -231,22 +230,22 @@ class Runner:
             return self.setup.work / f"{self.count:02d}_{label}"
 
     def simulate(self, deck, folder, name="run", minutes=30):
-        before = cpu_seconds()
+        """Run a deck; returns its log and its own CPU seconds, which the runner also adds up."""
+        usage = {}
         try:
-            return ngspice.run(deck, folder, name=name, minutes=minutes)
+            log = ngspice.run(deck, folder, name=name, minutes=minutes, usage=usage)
         finally:
-            spent = cpu_seconds() - before
             with self.guard:
-                self.cpu += spent
+                self.cpu += usage.get("cpu", 0.0)
+        return log, usage.get("cpu", 0.0)
 
     def run(self, label, overrides, extra=()):
         """Simulate, and return the waveform file and its table."""
         folder = self.folder(label)
         deck = build_deck(self.template, self.setup.header, self.setup.netlist, self.bands, overrides,
                           extra, self.probes, title=f"{label} at {self.setup.corner}", top=self.setup.top)
-        before = cpu_seconds()
-        self.simulate(deck, folder)
-        self.log(f"{folder.name}: {overrides['tstop'] * 1e9:.1f} ns in {cpu_seconds() - before:.0f} s CPU")
+        _, spent = self.simulate(deck, folder)
+        self.log(f"{folder.name}: {overrides['tstop'] * 1e9:.1f} ns in {spent:.0f} s CPU")
         waves = measure.read_table(folder / self.waves)
         stop = waves["time"][-1]
         if abs(stop - overrides["tstop"]) > 1e-3 * overrides["tstop"]:
@@ -254,18 +253,18 @@ class Runner:
                              f"not at the {overrides['tstop'] * 1e9:.2f} ns asked for")
         return folder / self.waves, waves
 
-    def run_block(self, label, bench, overrides, netlist=None, header=None):
-        """A block bench from benches/ on the setup's header and netlist (or the ones given); returns its
-        folder and log."""
+    def run_block(self, label, bench, overrides, header=None, top=False):
+        """A block bench from benches/ on the setup's header (or HEADER) and netlist, with the top level
+        too where TOP is set; returns its folder and log."""
         path = ROOT / "benches" / bench
         try:
             template = path.read_text()
         except OSError as error:
             raise BenchError(f"cannot read {path}: {error.strerror}") from None
         folder = self.folder(label)
-        deck = block_deck(template, header or self.setup.header, netlist or self.setup.netlist, overrides,
-                          title=f"{label} at {self.setup.corner}")
-        log = self.simulate(deck, folder, Path(bench).stem)
+        deck = block_deck(template, header or self.setup.header, self.setup.netlist, overrides,
+                          title=f"{label} at {self.setup.corner}", includes=[self.setup.top] if top else [])
+        log, _ = self.simulate(deck, folder, Path(bench).stem)
         return folder, log
 
 
@@ -274,10 +273,6 @@ def checked(found):
     if bad:
         raise BenchError(f"no finite value for {', '.join(bad)}")
     return found
-
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
 
 def logger(path):
@@ -293,14 +288,14 @@ def logger(path):
 CELL_INCLUDE = re.compile(r"(?im)^\.include\s+['\"]?\S*(cells|models)/\S+\.spice['\"]?[ \t]*\n")
 
 
-def block_deck(template, header, netlist, overrides, title=None):
-    """A block bench with the header and netlist in place of its cell and coil includes, and the
-    overrides last."""
+def block_deck(template, header, netlist, overrides, title=None, includes=()):
+    """A block bench with the header and netlist (then INCLUDES) in place of its cell and coil includes,
+    and the overrides last."""
     lines = template.split("\n", 1)
     if len(lines) < 2 or not CELL_INCLUDE.search(lines[1]):
         raise BenchError("the deck template has no '.include ../cells/...' line to replace")
     body = CELL_INCLUDE.sub("", lines[1])
-    body = f'.include "{header}"\n.include "{netlist}"\n' + body
+    body = "".join(f'.include "{path}"\n' for path in (header, netlist, *includes)) + body
     params = ".param " + " ".join(f"{name}={number(value)}" for name, value in overrides.items())
     ends = list(END.finditer(body))
     if not ends:

@@ -115,17 +115,23 @@ def loop_ac(corner, work, current=None):
 def ota_figures(corner, work):
     """gm, DC gain, output range, loop filter values and port capacitances of the OTA."""
     folder, log = run("ota_dc.sp", corner, work)
-    dc = read_sweep(folder / "ota_dc.txt", first="v-sweep")
+    return ota_from(folder, log, ngspice.CORNERS[corner]["vdd"])
+
+
+def ota_from(folder, log, supply):
+    """The OTA's figures from a finished ota_dc run; with its transfer as arrays too (differential input,
+    and the current into VCTRL with the output held at mid-rail)."""
+    dc = read_sweep(Path(folder) / "ota_dc.txt", first="v-sweep")
     differential = 2 * dc["v-sweep"]
     control = dc["v(vctrl)"]
     slope = numpy.gradient(control, differential)
     gain = slope.max()
     inside = slope >= gain / 2
+    # iout is the current the hold source drives into the OTA's output
     current = numpy.gradient(dc["iout"], differential)
     middle = numpy.argmin(abs(differential))
-    ac = read_sweep(folder / "ota_ac.txt")
+    ac = read_sweep(Path(folder) / "ota_ac.txt")
     omega = 2 * numpy.pi * ac["frequency"]
-    supply = ngspice.CORNERS[corner]["vdd"]
     # the loop filter branch looks like a small capacitance too; the rest is the OTA's devices
     r_zero = 1 / (ac["youtre"][-1] - ac["youtre"][0])
     c_loop = ac["youtim"][0] / omega[0]
@@ -138,11 +144,13 @@ def ota_figures(corner, work):
             "range_low_v": float(control[inside].min()), "range_high_v": float(control[inside].max()),
             "range_low_pct": float(100 * control[inside].min() / supply),
             "range_high_pct": float(100 * control[inside].max() / supply),
+            "swing_low_v": float(control.min()), "swing_high_v": float(control.max()),
             "balance_v": float(control[middle]),
             "c_vctrl_ff": float(c_vctrl * 1e15), "c_vctrl_devices_ff": float((c_vctrl - c_branch) * 1e15),
             "c_input_ff": float(ac["yinim"][-1] / omega[-1] * 1e15),
             "c_loop_pf": float(c_loop * 1e12), "r_zero_ohm": float(r_zero),
-            "power_mw": float(abs(found["supply"]) * supply / 3 * 1e3)}
+            "power_mw": float(abs(found["supply"]) * supply / 3 * 1e3),
+            "input_v": differential, "current_a": -dc["iout"]}
 
 
 # noise
@@ -150,13 +158,17 @@ def ota_figures(corner, work):
 def noise_figures(corner, work, frequency=1e6):
     """Noise at the OTA input at FREQUENCY, and the check that the rppd loads make thermal noise."""
     folder, log = run("loop_noise.sp", corner, work)
-    table = read_sweep(folder / "loop_noise.txt")
+    return noise_from(folder, log, ngspice.CORNERS[corner]["temp"] + 273.15, frequency)
+
+
+def noise_from(folder, log, temperature, frequency=1e6):
+    """The loop_noise figures from a finished run at TEMPERATURE (kelvin)."""
+    table = read_sweep(Path(folder) / "loop_noise.txt")
     density = numpy.interp(numpy.log(frequency), numpy.log(table["frequency"]), table["inoise_spectrum"])
-    resistor = read_sweep(folder / "rppd_noise.txt")
+    resistor = read_sweep(Path(folder) / "rppd_noise.txt")
     found = ngspice.values(log)
     if "rtest" not in found:
         raise measure.MeasureError("the noise bench printed no test resistance")
-    temperature = ngspice.CORNERS[corner]["temp"] + 273.15
     thermal = numpy.sqrt(4 * BOLTZMANN * temperature * found["rtest"])
     ratio = numpy.interp(numpy.log(frequency), numpy.log(resistor["frequency"]), resistor["onoise_spectrum"]) / thermal
     if not 0.8 < ratio < 1.25:
@@ -234,7 +246,8 @@ def main(argv=None):
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        if not isinstance(value, numpy.ndarray):
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -139,13 +139,23 @@ def lock_time(time, vdiff, f_inj, cycles=20, limit_deg=5.0):
         raise MeasureError(f"the record holds {held} tone cycles, fewer than the {cycles} of a lock window")
     t_end = time[0] + held / f_inj
     phases = cycle_phases_deg(time, vdiff, f_inj, t_end, held)
+    locked = locked_cycles(phases, cycles, limit_deg)
+    return None if locked is None else float(time[0] + locked / f_inj)
+
+
+def locked_cycles(phases, cycles=20, limit_deg=5.0):
+    """Tone cycles from the first phase to the end of the first window of CYCLES phases (degrees, one a
+    tone cycle) from which every later window spreads less than LIMIT_DEG; None if the last one does not."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or len(phases) < cycles or not np.all(np.isfinite(phases)):
+        raise MeasureError(f"need {cycles} or more finite phases, one a tone cycle")
     windows = np.lib.stride_tricks.sliding_window_view(phases, cycles)
     drifts = np.ptp(windows, axis=1)
     if not drifts[-1] < limit_deg:
         return None
     unlocked = np.flatnonzero(drifts >= limit_deg)
     first = unlocked[-1] + 1 if len(unlocked) else 0
-    return float(time[0] + (first + cycles) / f_inj)
+    return int(first + cycles)
 
 
 def tuning_curve(time, vdiff, vctrl, t_start, t_end):

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -57,8 +58,12 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", minutes=30):
-    """Write DECK to FOLDER/NAME.sp, run it, and return the log text. Raises SimulationError on any failure."""
+def run(deck, folder, name="run", minutes=30, usage=None):
+    """Write DECK to FOLDER/NAME.sp, run it, and return the log text. Raises SimulationError on any failure.
+
+    USAGE, a dict if given, gets the run's own CPU seconds ("cpu"), read from the process itself so that
+    runs made side by side do not count each other.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -67,15 +72,24 @@ def run(deck, folder, name="run", minutes=30):
         (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {path}; see {name}.log")
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, rusage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu"] = rusage.ru_utime + rusage.ru_stime
+    log = log_path.read_text(errors="replace")
+    if timer.finished.is_set() and process.returncode < 0:
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {path}; see {name}.log")
     if found := ERROR.search(log):
         line = log[found.start():].split("\n", 1)[0].strip()
         raise SimulationError(f"ngspice: {line} ({path})")

@@ -269,7 +269,7 @@ def test_a_figure_without_value_fails():
 # --- failing simulations -------------------------------------------------------------------------
 
 def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
-    def fail(deck, folder, name="run", minutes=30):
+    def fail(deck, folder, name="run", minutes=30, usage=None):
         raise ngspice.SimulationError("ngspice exited with 1 on run.sp")
     monkeypatch.setattr(lock.ngspice, "run", fail)
     assert lock.main([], signoff_environment(tmp_path, SIGNOFF_FOUT_GHZ="11")) == 1

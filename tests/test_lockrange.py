@@ -122,7 +122,7 @@ def environment(tmp_path, **changes):
 
 
 def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
-    def fail(deck, folder, name="run", minutes=30):
+    def fail(deck, folder, name="run", minutes=30, usage=None):
         raise ngspice.SimulationError("ngspice: Error: no such vector")
     monkeypatch.setattr(lock.ngspice, "run", fail)
     assert lockrange.main([], environment(tmp_path)) == 1
@@ -134,7 +134,7 @@ def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
 def test_the_settle_deck_writes_vctrl(tmp_path, monkeypatch):
     decks = []
 
-    def fail(deck, folder, name="run", minutes=30):
+    def fail(deck, folder, name="run", minutes=30, usage=None):
         decks.append(deck)
         raise ngspice.SimulationError("stop")
     monkeypatch.setattr(lock.ngspice, "run", fail)

@@ -132,7 +132,7 @@ def test_outside_signoff_without_a_corner_exits_non_zero(capsys):
 
 
 def test_a_failing_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
-    def broken(deck, folder, name="run", minutes=30):
+    def broken(deck, folder, name="run", minutes=30, usage=None):
         raise pd_null.ngspice.SimulationError("ngspice exited with 1")
 
     monkeypatch.setattr(pd_null.ngspice, "run", broken)
