@@ -296,12 +296,16 @@ def block_deck(template, header, netlist, overrides, title=None, includes=()):
         raise BenchError("the deck template has no '.include ../cells/...' line to replace")
     body = CELL_INCLUDE.sub("", lines[1])
     body = "".join(f'.include "{path}"\n' for path in (header, netlist, *includes)) + body
-    params = ".param " + " ".join(f"{name}={number(value)}" for name, value in overrides.items())
+    # An empty .param line made ngspice 45 fail now and then with "failed to parse .func" (3 runs in
+    # 40 of the OTA's deck), so a deck without overrides gets none
+    params = ""
+    if overrides:
+        params = ".param " + " ".join(f"{name}={number(value)}" for name, value in overrides.items()) + "\n"
     ends = list(END.finditer(body))
     if not ends:
         raise BenchError("the deck template has no .end line")
     at = ends[-1].start()
-    return f"{title and '* ' + title or lines[0]}\n{body[:at]}{params}\n{body[at:]}"
+    return f"{title and '* ' + title or lines[0]}\n{body[:at]}{params}{body[at:]}"
 
 
 def with_blocks(netlist, names, folder=ROOT / "cells"):

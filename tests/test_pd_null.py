@@ -117,6 +117,12 @@ def test_the_deck_takes_the_header_and_netlist_and_ends_with_the_overrides():
     assert lines[-2:] == [".param theta=-45 finj=2750000000", ".end"]
 
 
+def test_a_deck_without_overrides_has_no_empty_param_line():
+    deck = decks.block_deck(TEMPLATE, Path("/h/header.spice"), Path("/w/cells.spice"), {})
+    assert not any(line.strip() == ".param" for line in deck.splitlines())
+    assert deck.splitlines()[-1] == ".end"
+
+
 def test_a_deck_without_cell_includes_or_end_is_refused():
     with pytest.raises(decks.BenchError, match="include"):
         decks.block_deck("* t\n.tran 1p 1n\n.end\n", "h", "n", {})
