@@ -230,10 +230,11 @@ def derivatives(loop, state, f_ref, held):
     ])
 
 
-def simulate(loop, f_ref, v_os, horizon=HORIZON, theta0=0.0):
-    """Integrate the loop from its rest with the tone at f_ref / 4, every start at once.
+def simulate(loop, f_ref, v_os, horizon=HORIZON, theta0=0.0, start=None):
+    """Integrate the loop with the tone at f_ref / 4, every start at once, from its rest or from VCTRL
+    and the loop capacitor at START.
 
-    F_REF and V_OS are arrays of one value a start. Returns the phase at the start of each tone period
+    F_REF, V_OS and START are arrays of one value a start. Returns the phase at the start of each tone period
     (radians, shape cycles x starts) and VCTRL at the end. Fixed-step fourth-order Runge-Kutta with
     STEPS_PER_CYCLE steps a tone period, and the PD's sample held over each period. VCTRL and the loop
     capacitor stop at the OTA's output range, where its output stage runs out of headroom.
@@ -245,7 +246,7 @@ def simulate(loop, f_ref, v_os, horizon=HORIZON, theta0=0.0):
     # every start steps in its own tone period, so time is counted in tone cycles
     dt = 1 / (f_inj * STEPS_PER_CYCLE)
     cycles = int(horizon * f_inj.min())
-    resting = np.array([rest(loop, value) for value in v_os])
+    resting = np.array([rest(loop, value) for value in v_os]) if start is None else np.asarray(start, dtype=float)
     mean = pd_mean(loop) + v_os
     pair = ota(loop, loop.sign * mean, loop.v_mid)
     state = np.array([np.full_like(f_ref, theta0), mean, pair / 2, resting, resting])
@@ -272,12 +273,25 @@ def pull_in(loop, offset=PULL_IN_OFFSET, sigmas=OFFSET_SIGMAS, horizon=HORIZON):
     f_rest = free_running(loop, np.array([rest(loop, v) for v in v_os]))
     f_ref = f_rest / (1 + np.array([side for side, _ in starts]) * offset)
     phases, _ = simulate(loop, f_ref, v_os, horizon)
+    return [(side, v, seconds) for (side, v), seconds in zip(starts, lock_times(phases, f_ref))]
+
+
+def lock_times(phases, f_ref):
+    """Seconds to lock of each start (None where it never does), from the phases that simulate returns."""
     found = []
-    for index, (side, v) in enumerate(starts):
-        degrees = np.degrees(np.unwrap(phases[:, index]))
-        cycles = measure.locked_cycles(degrees, DRIFT_CYCLES, LOCKED_DEG)
-        found.append((side, v, None if cycles is None else cycles * HARMONIC / f_ref[index]))
+    for index in range(phases.shape[1]):
+        cycles = measure.locked_cycles(np.degrees(np.unwrap(phases[:, index])), DRIFT_CYCLES, LOCKED_DEG)
+        found.append(None if cycles is None else cycles * HARMONIC / f_ref[index])
     return found
+
+
+def pull_in_from(loop, vctrl, horizon=HORIZON):
+    """Time to lock (or None) with the tone at f_out / 4, no offset, and VCTRL and the loop capacitor
+    started at each value of VCTRL: the starts of a transistor run that sets VCTRL at power-up."""
+    vctrl = np.atleast_1d(np.asarray(vctrl, dtype=float))
+    f_ref = np.full(vctrl.shape, loop.f_out)
+    phases, _ = simulate(loop, f_ref, np.zeros(vctrl.shape), horizon, start=vctrl)
+    return lock_times(phases, f_ref)
 
 
 def static_phase(loop, v_os=0.0):

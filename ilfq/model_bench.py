@@ -14,6 +14,7 @@ SEEDS = 30
 OFFSET_START = 3e-9
 BEAT_CYCLES = 4
 KELVIN = 273.15
+FIGURES = "model_figures.txt"
 MISMATCH = re.compile(r"(?im)^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$")
 SEED = re.compile(r"(?i)\bseed\s*=\s*\d+")
 
@@ -102,11 +103,13 @@ def temperature_of(setup, environ):
     return ngspice.CORNERS[setup.corner]["temp"] + KELVIN
 
 
-def block_runs(setup, log, temperature):
-    """Every block run of the model at the setup's corner and band, as the model's loop."""
+def block_runs(setup, log, temperature, code=None):
+    """Every block run of the model at the setup's corner and band (and band CODE, the band table's if
+    not given), as the model's loop."""
     runner = decks.Runner(setup, log)
     f_inj = setup.f_inj
-    code = bands.start_code(setup.fout_ghz, bands.read_bands())
+    if code is None:
+        code = bands.start_code(setup.fout_ghz, bands.read_bands())
     log(f"model: {setup.corner}, VDD {setup.vdd:g} V, {setup.fout_ghz:g} GHz, code {code}")
 
     oscillator = tank.tank_figures(runner, code, f_inj, log=log)
@@ -178,8 +181,10 @@ def main(argv=None, environ=None):
     for note in notes:
         log(f"model: {note}")
     found["model_cpu_s"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    for name, value in (found | blocks).items():
-        print(f"{name} = {value:.6g}")
+    text = "".join(f"{name} = {value:.6g}\n" for name, value in (found | blocks).items())
+    # kept beside the runs too, where the datasheet's plots read every point of a sign-off run
+    (setup.work / FIGURES).write_text(text)
+    print(text, end="")
     return 0
 
 
