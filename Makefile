@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff gds extract layout-png offset-extracted tables pd-null vco-tune budget pull-in sweeps crossed-corners clean
+.PHONY: setup lock test unit signoff gds extract layout-png offset-extracted tables pd-null vco-tune budget pull-in sweeps crossed-corners model model-pull-in plots clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
@@ -79,6 +79,20 @@ sweeps: setup
 	$(PYTHON) -m ilfq.sweeps lockrange_fast --jobs 3 --record records/lockrange_fast.txt
 	$(PYTHON) -m ilfq.sweeps lock_between --jobs 2 --record records/lock_between.txt
 	$(PYTHON) -m ilfq.sweeps pd_null_corners --jobs 2 --record records/pd_null_corners.txt
+
+# The model at one corner and band by hand, on the drawn cells' extraction (the sign-off runs it everywhere)
+CORNER ?= tt
+model: extract
+	ILFQ_EXTRACTED=$(DRAWN) $(PYTHON) -m ilfq.model_bench --corner $(CORNER) --fout-ghz $(FOUT_GHZ) --work build/model/$(CORNER)_$(FOUT_GHZ)
+
+# The model from the starts of the transistor pull-in record, side by side with it (schematic, as the record)
+model-pull-in: setup
+	$(PYTHON) -m ilfq.model_pullin --jobs 3 --record records/model_pull_in.txt
+
+# The datasheet's plots (doc/plot_*.png) and the output's lines at k f_inj (records/output_lines.txt);
+# the spur plot reads the sign-off run that make test leaves in build/signoff/ilfq
+plots: extract
+	ILFQ_EXTRACTED=$(DRAWN) $(PYTHON) -m ilfq.plots --signoff build/signoff/ilfq
 
 # Each block's shortest bench at the crossings of process, temperature, supply and passives
 crossed-corners: setup

@@ -43,7 +43,7 @@ iac xdut.vdp xdut.vdn dc 0 ac 1
 .control
 op
 print v(xdut.vdp) v(xdut.vdn) v(xdut.vctrl) v(xdut.xota.tail)
-ac dec 50 1e6 3e10
+ac dec 50 1e3 3e10
 set wr_singlescale
 set wr_vecnames
 let vd = v(xdut.vdn) - v(xdut.vdp)

@@ -1,6 +1,7 @@
 """The model's pull-in from the starts of the transistor pull-in record, side by side with it."""
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -94,8 +95,11 @@ def main(argv=None):
             model_bench.measure.MeasureError) as error:
         print(f"model_pullin: {error}", file=sys.stderr)
         return 1
+    drawn = [cell for cell in os.environ.get("ILFQ_EXTRACTED", "").split(",") if cell]
+    netlist = f"extracted {', '.join(drawn)}, the rest schematic" if drawn else "every cell schematic"
     text = (f"The model from the transistor record's starts: VCTRL and the loop capacitor at the record's VCTRL, "
-            f"the tone at f_out / 4, no offset, {HORIZON * 1e9:.0f} ns; the transistor runs start at power-up\n\n"
+            f"the tone at f_out / 4, no offset, {HORIZON * 1e9:.0f} ns; the transistor runs start at power-up. "
+            f"Model block runs: {netlist}; the crossed rows' runs are schematic, from a patched copy of the cells\n\n"
             + text)
     if options.record:
         sweeps.write_record(options.record, "ilfq.model_pullin", argv or sys.argv[1:], text)
