@@ -291,3 +291,30 @@ def _check_window(time, t_start, t_end):
     if t_start < time[0] - _slack(time) or t_end > time[-1] + _slack(time):
         raise MeasureError(f"window {t_start:g}..{t_end:g} s is outside the data {time[0]:g}..{time[-1]:g} s")
     return max(t_start, time[0]), min(t_end, time[-1])
+
+
+def turn_spectrum(theta, values):
+    """Harmonic orders and weighted complex amplitudes of one turn of samples (THETA in radians at equal
+    steps), for turn_value."""
+    theta, values = np.asarray(theta, dtype=float), np.asarray(values, dtype=float)
+    count = len(values)
+    if theta.shape != values.shape or count < 4 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"a turn needs four or more finite samples at its phases, got {count}")
+    step = theta[1] - theta[0]
+    if not (np.allclose(np.diff(theta), step) and abs(step * count - 2 * np.pi) < 1e-6):
+        raise MeasureError("the samples are not one turn at equal steps")
+    orders = np.arange(count // 2 + 1)
+    weight = np.where((orders == 0) | (2 * orders == count), 1.0, 2.0)
+    return orders, weight * np.fft.rfft(values) / count * np.exp(-1j * orders * theta[0])
+
+
+def turn_value(spectrum, at, derivative=False):
+    """The trigonometric interpolant of a turn's spectrum at AT (radians), or its slope per radian: exact
+    for samples with no harmonic above N/2 - 1 of N points."""
+    orders, amplitudes = spectrum
+    rotation = np.exp(1j * np.multiply.outer(np.asarray(at, dtype=float), orders))
+    return (amplitudes * rotation * (1j * orders if derivative else 1)).real.sum(axis=-1)
+
+
+def turn_interpolant(theta, values, at, derivative=False):
+    return turn_value(turn_spectrum(theta, values), at, derivative)

@@ -8,6 +8,7 @@ the oscillator's own current (Adler's angle).
 
 import math
 from dataclasses import dataclass, fields
+from functools import cached_property
 
 import numpy as np
 
@@ -48,10 +49,12 @@ class Loop:
     frequency: np.ndarray
     c_varactor: float         # on VCTRL while running
 
-    # injector at its in-phase point
+    # injector at its in-phase point, and its current over the PD's turn
     i3: float
     i4: float
     i5: float
+    injected: np.ndarray      # injected current at 4 f_inj at each pd_theta, complex, tank-driven part out
+    tank_voltage: np.ndarray  # V(OUTP) at 4 f_inj at each pd_theta, complex
     injector_noise: float     # cycle-averaged collector noise current PSD near f_out, A^2/Hz
     replica_noise: float
     replica_i4: float
@@ -104,9 +107,21 @@ class Loop:
         if self.path.shape != self.path_frequency.shape or np.any(np.diff(self.path_frequency) <= 0):
             raise ModelError("the path response needs points at rising frequency")
         step = np.diff(self.pd_theta)
-        if (self.pd_theta.shape != self.pd_output.shape or len(step) < 3 or not np.allclose(step, step[0])
+        if (self.pd_theta.shape != self.pd_output.shape or self.injected.shape != self.pd_theta.shape
+                or self.tank_voltage.shape != self.pd_theta.shape or len(step) < 3 or not np.allclose(step, step[0])
                 or not math.isclose(step[0] * len(self.pd_theta), 2 * math.pi, rel_tol=1e-6)):
             raise ModelError("the PD characteristic needs one turn at equal steps")
+
+    @cached_property
+    def characteristic(self):
+        """The PD characteristic's spectrum over the turn."""
+        return measure.turn_spectrum(self.pd_theta, self.pd_output)
+
+    @cached_property
+    def injection(self):
+        """The injection's pull over the turn as a spectrum, in Hz."""
+        return injection_spectrum(self.f0, self.q, self.amplitude, self.r_p, self.pd_theta, self.injected,
+                                  self.tank_voltage)
 
     @property
     def f_inj(self):
@@ -131,8 +146,45 @@ def lock_range(f0, q, i_injected, amplitude, r_p):
     return f0 / (2 * q) * (i_injected / 2) / oscillator
 
 
-def f_lock(loop):
+def adler(loop):
+    """Adler's one-sided lock range from the injector's current at its in-phase point, in Hz."""
     return lock_range(loop.f0, loop.q, loop.i4, loop.amplitude, loop.r_p)
+
+
+def injection_spectrum(f0, q, amplitude, r_p, theta, injected, tank_voltage):
+    """The injection's pull on the output frequency over the turn THETA, as a spectrum in Hz:
+    (f0 / 2Q) (I_q / 2) / I_osc, where I_q is the injected current's part in quadrature with the
+    oscillator's own current (drawn from OUTP at its trough), positive where it leads, and
+    I_osc = V / R_p."""
+    own = -tank_voltage / abs(tank_voltage)
+    quadrature = (np.asarray(injected) / own).imag
+    return measure.turn_spectrum(theta, f0 / (2 * q) / 2 / (amplitude / r_p) * quadrature)
+
+
+def edges(spectrum, points=720):
+    """The least and greatest pull over the turn of a pull spectrum, in Hz."""
+    values = measure.turn_value(spectrum, np.linspace(-math.pi, math.pi, points, endpoint=False))
+    return float(values.min()), float(values.max())
+
+
+def pull(loop, theta, derivative=False):
+    """The injection's pull on the output frequency at Adler's angle THETA, in Hz (or its slope per
+    radian): (f0 / 2Q) (I_q / 2) / I_osc with the measured quadrature current I_q. For a current of
+    fixed size this is -f_L sin(theta); ours is weaker away from the in-phase point, where the pulse
+    meets the tank at another phase."""
+    return measure.turn_value(loop.injection, np.asarray(theta) + loop.in_phase, derivative)
+
+
+def lock_edges(loop):
+    """The tone's lowest and highest offset from the free-running frequency (times four) that the
+    injection holds, in Hz: the least and greatest pull over the turn."""
+    return edges(loop.injection)
+
+
+def f_lock(loop):
+    """The one-sided lock range, half the span between the edges, in Hz."""
+    low, high = lock_edges(loop)
+    return (high - low) / 2
 
 
 def free_running(loop, vctrl):
@@ -147,27 +199,9 @@ def kvco(loop, vctrl, span=0.02):
 
 # --- tracking loop, large signal ---------------------------------------------------------------------
 
-def pd_harmonics(loop):
-    """Cosine and sine amplitudes of the measured turn, harmonic 0 to N/2, for its trigonometric
-    interpolant, which is exact for a characteristic with no harmonic above N/2 - 1."""
-    count = len(loop.pd_theta)
-    spectrum = np.fft.rfft(loop.pd_output) / count
-    # each sample's own phase against the bench's zero
-    spectrum = spectrum * np.exp(-1j * np.arange(len(spectrum)) * loop.pd_theta[0])
-    weight = np.full(len(spectrum), 2.0)
-    weight[0] = 1.0
-    if count % 2 == 0:
-        weight[-1] = 1.0
-    return weight * spectrum.real, -weight * spectrum.imag
-
-
 def pd_characteristic(loop, theta, derivative=False):
     """Mean VDN - VDP at Adler's angle THETA (or its slope in V/rad), from the measured turn."""
-    cosine, sine = pd_harmonics(loop)
-    bench = np.multiply.outer(np.asarray(theta, dtype=float) + loop.in_phase, np.arange(len(cosine)))
-    if derivative:
-        return (np.arange(len(cosine)) * (sine * np.cos(bench) - cosine * np.sin(bench))).sum(axis=-1)
-    return (cosine * np.cos(bench) + sine * np.sin(bench)).sum(axis=-1)
+    return measure.turn_value(loop.characteristic, np.asarray(theta) + loop.in_phase, derivative)
 
 
 def ota(loop, v_in, vctrl):
@@ -216,13 +250,12 @@ def derivatives(loop, state, f_ref, held):
     and the VCTRL node keep their poles.
     """
     theta, v_d, mirror, vctrl, v_l = state
-    omega_l = 2 * math.pi * f_lock(loop)
     pair = ota(loop, loop.sign * v_d, loop.v_mid)
     leak = (vctrl - loop.v_mid) / loop.r_out
     out = pair / 2 + mirror - leak
     through_zero = (vctrl - v_l) / loop.r_zero
     return np.array([
-        2 * math.pi * (free_running(loop, vctrl) - f_ref) - omega_l * np.sin(theta),
+        2 * math.pi * (free_running(loop, vctrl) - f_ref + pull(loop, theta)),
         2 * math.pi * loop.pd_pole * (held - v_d),
         2 * math.pi * loop.mirror_pole * (pair / 2 - mirror),
         (out - through_zero) / (loop.c_varactor + loop.c_ota),
@@ -298,18 +331,17 @@ def static_phase(loop, v_os=0.0):
     """Adler's angle and the residual free-running offset in lock at f_out, with the loop settled.
 
     In lock the OTA carries no current, so VCTRL = v_mid + r_out I(v_pd(theta) + v_os), and the
-    injection takes up what is left: f_free(VCTRL) - f_out = f_L sin theta. With theta and the loop
+    injection takes up what is left: f_free(VCTRL) - f_out + pull(theta) = 0. With theta and the loop
     capacitor's voltage as states and the proportional path R_Z gm taken as instant, the Jacobian's
-    determinant is (2 pi / tau) (f_L cos(theta) - Kvco A s v_pd'), so a root needs that error to fall
-    with theta, and its trace 2 pi (Kvco R_Z gm s v_pd' - f_L cos(theta)) - 1 / tau must be negative:
-    a crossed PD holds the anti-phase point only where its proportional path outweighs the injection.
-    We take the stable root nearest theta = 0."""
-    f_l = f_lock(loop)
+    determinant is (2 pi / tau) (-pull' - Kvco A s v_pd'), so a root needs that error to fall with
+    theta, and its trace 2 pi (Kvco R_Z gm s v_pd' + pull') - 1 / tau must be negative: a crossed PD
+    holds the anti-phase point only where its proportional path outweighs the injection. We take the
+    stable root nearest theta = 0. The residual free-running offset is f_free - f_out = -pull(theta)."""
 
     def error(theta):
         v_in = loop.sign * (pd_characteristic(loop, theta) + v_os)
         vctrl = settled_control(loop, v_in)
-        return free_running(loop, vctrl) - loop.f_out - f_l * math.sin(theta)
+        return free_running(loop, vctrl) - loop.f_out + pull(loop, theta)
 
     # one turn, pairs taken cyclically, on points clear of the symmetric angles
     grid = np.linspace(-math.pi, math.pi, 720, endpoint=False) + 1e-3
@@ -329,13 +361,13 @@ def static_phase(loop, v_os=0.0):
         theta = ((low + high) / 2 + math.pi) % (2 * math.pi) - math.pi
         proportional = kvco(loop, settled_control(loop, loop.sign * pd_characteristic(loop, theta))) \
             * loop.r_zero * loop.sign * ota_gm(loop) * pd_slope(loop, theta)
-        trace = 2 * math.pi * (proportional - f_l * math.cos(theta)) - 1 / leak_time(loop)
+        trace = 2 * math.pi * (proportional + pull(loop, theta, derivative=True)) - 1 / leak_time(loop)
         if trace < 0:
             roots.append(theta)
     if not roots:
         raise ModelError("no stable lock point: the loop cannot hold the output at the tone")
     theta = min(roots, key=abs)
-    return theta, f_l * math.sin(theta)
+    return theta, -float(pull(loop, theta))
 
 
 def leak_time(loop):
@@ -365,23 +397,29 @@ def forward(loop, frequency, theta, vctrl):
     return -2 * math.pi * kvco(loop, vctrl) * pd_slope(loop, theta) * path_at(loop, frequency) * sampling
 
 
-def loop_gain(loop, frequency, theta, vctrl, f_l):
-    """Open-loop gain of the loop locked at THETA, P(s) / (s + w_L cos(theta)); F_L = 0 with the
-    injection absent."""
+def injection_pole(loop, theta):
+    """The injection's own pole at THETA, -2 pi pull'(theta) in rad/s (w_L cos(theta) for a current of
+    fixed size)."""
+    return -2 * math.pi * float(pull(loop, theta, derivative=True))
+
+
+def loop_gain(loop, frequency, theta, vctrl, injection=True):
+    """Open-loop gain of the loop locked at THETA, P(s) / (s + the injection's pole), or P(s) / s with
+    the injection absent."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    return forward(loop, frequency, theta, vctrl) / (s + 2 * math.pi * f_l * math.cos(theta))
+    return forward(loop, frequency, theta, vctrl) / (s + (injection_pole(loop, theta) if injection else 0.0))
 
 
-def phase_margin(loop, theta, vctrl, f_l, points=2000):
+def phase_margin(loop, theta, vctrl, injection=True, points=2000):
     """Phase margin (degrees) and crossover (Hz) of the loop gain: 180 plus its phase where |L| = 1,
     with the phase unwrapped from the low end of the path run."""
-    if math.cos(theta) < 0 and f_l > 0:
+    if injection and injection_pole(loop, theta) < 0:
         raise ModelError("the injection's pole is in the right half-plane at this lock point, so the loop "
                          "has no phase margin")
     frequency = np.geomspace(loop.path_frequency[0], loop.path_frequency[-1], points)
     if not forward(loop, frequency[0], theta, vctrl).real > 0:
         raise ModelError("the tracking loop is positive feedback at this lock point")
-    gain = loop_gain(loop, frequency, theta, vctrl, f_l)
+    gain = loop_gain(loop, frequency, theta, vctrl, injection)
     magnitude = np.abs(gain)
     below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
     if magnitude[0] < 1 or len(below) == 0:
@@ -441,7 +479,7 @@ def noise_terms(loop, theta, vctrl, offset=NOISE_OFFSET, tone_dbc=TONE_NOISE_DBC
     (P + w_L) / (s + P + w_L), the injector's timing through w_L / (...), the replica's timing and the
     FTL's noise through P / (...), and the oscillator's own noise through s / (...). The class-C
     devices' figures are estimates from .noise (see ilfq.pd_sweep)."""
-    omega_l = 2 * math.pi * f_lock(loop) * math.cos(theta)
+    omega_l = injection_pole(loop, theta)
     s = 2j * math.pi * offset
     p = forward(loop, offset, theta, vctrl)
     denominator = s + p + omega_l
@@ -474,10 +512,13 @@ def figures(loop, horizon=HORIZON):
         found[name] = 1e9 * (horizon if t is None else t)
         if t is None:
             notes.append(f"{name}: not locked within {1e9 * horizon:.0f} ns, printed as that time")
-    f_l = f_lock(loop)
+    low, high = lock_edges(loop)
     found |= {
         "horizon_ns": 1e9 * horizon,
-        "lock_range_pct": 100 * f_l / loop.f_out,
+        "lock_range_pct": 100 * (high - low) / 2 / loop.f_out,
+        "lock_low_pct": 100 * low / loop.f_out,
+        "lock_high_pct": 100 * high / loop.f_out,
+        "adler_in_phase_pct": 100 * adler(loop) / loop.f_out,
         "vctrl_rest_v": rest(loop),
         "rest_offset_pct": 100 * (free_running(loop, rest(loop)) / loop.f_out - 1),
         "offset_4sigma_mv": 1e3 * OFFSET_SIGMAS * loop.offset_sigma,
@@ -496,9 +537,9 @@ def figures(loop, horizon=HORIZON):
         "k_pd_mv_per_rad": -1e3 * pd_slope(loop, theta),
         "k_p_mhz": kvco(loop, vctrl) * abs(pd_slope(loop, theta) * path_at(loop, PULL_IN_OFFSET * loop.f_out)) / 1e6,
     }
-    for name, injected in (("phase_margin", f_l), ("phase_margin_free", 0.0)):
+    for name, injection in (("phase_margin", True), ("phase_margin_free", False)):
         try:
-            margin, crossover = phase_margin(loop, theta, vctrl, injected)
+            margin, crossover = phase_margin(loop, theta, vctrl, injection)
         except ModelError as error:
             notes.append(f"{name}: {error}")
             continue

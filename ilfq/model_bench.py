@@ -129,6 +129,7 @@ def block_runs(setup, log, temperature, code=None):
         control=numpy.asarray(oscillator["control_v"]), frequency=numpy.asarray(oscillator["frequency_hz"]),
         c_varactor=oscillator["c_vctrl_f"],
         i3=detector["i3_a"], i4=detector["i4_a"], i5=detector["i5_a"],
+        injected=numpy.asarray(detector["injected_a"]), tank_voltage=numpy.asarray(detector["tank_v"]),
         injector_noise=detector["injector_noise_a2_hz"], replica_noise=detector["replica_noise_a2_hz"],
         replica_i4=detector["replica_i4_a"],
         pd_theta=numpy.radians(detector["theta_deg"]), pd_output=numpy.asarray(detector["vd_v"]),

@@ -87,22 +87,14 @@ def at_theta(theta, values, point):
 def trigonometric(theta, values, grid=GRID):
     """The turn's trigonometric interpolant and its slope per radian on GRID points from -180 degrees.
 
-    It is exact for a characteristic with no harmonic above N/2 - 1 of N points. The PD's third
-    harmonic is about 4 % of its fundamental and its fifth 0.5 %, so 30 degree steps are enough, where
-    a central difference over them would read K_PD about 5 % low.
+    The PD's third harmonic is about 4 % of its fundamental and its fifth 0.5 %, so 30 degree steps are
+    enough, where a central difference over them would read K_PD about 5 % low.
     """
-    theta = numpy.radians(theta)
-    count = len(values)
-    spectrum = numpy.fft.rfft(values) / count * numpy.exp(-1j * numpy.arange(count // 2 + 1) * theta[0])
-    weight = numpy.full(len(spectrum), 2.0)
-    weight[0] = 1.0
-    if count % 2 == 0:
-        weight[-1] = 1.0
-    points = numpy.radians(numpy.arange(grid) * 360 / grid - 180)
-    rotation = numpy.exp(1j * numpy.outer(points, numpy.arange(len(spectrum))))
-    curve = (weight * spectrum * rotation).real.sum(axis=1)
-    slope = (weight * spectrum * rotation * 1j * numpy.arange(len(spectrum))).real.sum(axis=1)
-    return numpy.degrees(points), curve, slope
+    points = numpy.arange(grid) * 360 / grid - 180
+    radians = numpy.radians(theta)
+    curve = measure.turn_interpolant(radians, values, numpy.radians(points))
+    slope = measure.turn_interpolant(radians, values, numpy.radians(points), derivative=True)
+    return points, curve, slope
 
 
 def pd_figures(theta, vd):
@@ -144,7 +136,8 @@ def collector_psd(path, frequency):
     """The PSD in A^2/Hz from a wrdata noise table whose output is a current read as 1 V per ampere;
     ngspice writes the spectral density, in units per root hertz."""
     table = loop_blocks.read_sweep(path)
-    at = numpy.flatnonzero(numpy.isclose(table["frequency"], frequency, rtol=1e-6))
+    # ngspice hands the bench's frequency to .noise with six digits, so the row matches to 1e-4
+    at = numpy.flatnonzero(numpy.isclose(table["frequency"], frequency, rtol=1e-4))
     if at.size != 1:
         raise measure.MeasureError(f"{path}: no single row at {frequency / 1e9:g} GHz")
     density = float(table["onoise_spectrum"][at[0]])
@@ -219,7 +212,8 @@ def sweep_figures(theta, points, off, f_inj):
     port = {order: numpy.array([point["port"][order] for point in points]) for order in (3, 4, 5)}
     current = injected(port[4], v4, off["port"][4], off["v4"])
     in_phase = in_phase_deg(theta, current, v4)
-    found = {"theta_deg": theta, "vd_v": vd, "in_phase_deg": in_phase} | pd_figures(theta, vd)
+    found = {"theta_deg": theta, "vd_v": vd, "in_phase_deg": in_phase, "injected_a": current, "tank_v": v4}
+    found |= pd_figures(theta, vd)
     null = found["pd_null_deg"]
 
     for order, name in ((3, "i3_a"), (4, "i4_a"), (5, "i5_a")):

@@ -418,3 +418,35 @@ def test_rows_at_one_printed_time_keep_the_last(tmp_path):
     table = measure.read_table(path)
     assert list(table["time"]) == [0, 1.704e-07, 2e-07]
     assert list(table["v(a)"]) == [1, 4, 5]
+
+
+# --- one turn of samples -------------------------------------------------------------------------
+
+TURN = np.radians(np.arange(-180, 180, 30.0))
+
+
+def turn_signal(theta):
+    return 0.1 * np.sin(theta - 0.3) + 0.02 * np.cos(3 * theta) + 0.005
+
+
+def test_a_turn_is_interpolated_exactly_between_its_samples():
+    at = np.radians([-97.0, 1.0, 44.0, 171.0])
+    assert measure.turn_interpolant(TURN, turn_signal(TURN), at) == pytest.approx(turn_signal(at), abs=1e-12)
+    slope = 0.1 * np.cos(at - 0.3) - 0.06 * np.sin(3 * at)
+    assert measure.turn_interpolant(TURN, turn_signal(TURN), at, derivative=True) == pytest.approx(slope, abs=1e-12)
+
+
+def test_a_turn_that_starts_elsewhere_gives_the_same_curve():
+    shifted = TURN + np.radians(10)
+    at = np.radians([-50.0, 20.0])
+    assert measure.turn_interpolant(shifted, turn_signal(shifted), at) == pytest.approx(turn_signal(at), abs=1e-12)
+
+
+@pytest.mark.parametrize("theta, values", [
+    (TURN[:-1], turn_signal(TURN[:-1])),
+    (TURN, np.where(TURN > 0, np.nan, 0.0)),
+    (TURN[:3], turn_signal(TURN[:3])),
+])
+def test_a_turn_that_is_not_whole_or_finite_is_refused(theta, values):
+    with pytest.raises(measure.MeasureError):
+        measure.turn_interpolant(theta, values, 0.0)

@@ -45,6 +45,11 @@ def make_loop(**changes):
         offset_sigma=0.5e-3, ftl_noise=10e-9,
     )
     parameters.update(changes)
+    # an injection of fixed size and phase, drawn at the trough when the tank sits at in_phase
+    if "injected" not in changes:
+        parameters["injected"] = np.full(theta.shape, -parameters["i4"] * np.exp(1j * parameters["in_phase"]))
+    if "tank_voltage" not in changes:
+        parameters["tank_voltage"] = 0.225 * np.exp(1j * parameters["pd_theta"])
     return model.Loop(**parameters)
 
 
@@ -75,27 +80,29 @@ def test_margin_of_an_integrator_with_the_sampling_delay():
     # with the injection absent and a flat path, L = w_c exp(-s T/2) / s: margin 90 - w_c T/2
     loop = make_loop(path=flat_path(1.0))
     w_c = 2 * math.pi * model.kvco(loop, 0.6) * loop.k_pd
-    margin, crossover = model.phase_margin(loop, 0.0, 0.6, 0.0)
+    margin, crossover = model.phase_margin(loop, 0.0, 0.6, injection=False)
     assert crossover == pytest.approx(w_c / (2 * math.pi), rel=1e-3)
     assert margin == pytest.approx(90 - math.degrees(w_c / (2 * F_INJ)), abs=0.05)
 
 
 def test_margin_with_the_injection_pole():
-    loop = make_loop(path=flat_path(1.0))
-    p0 = 2 * math.pi * model.kvco(loop, 0.6) * loop.k_pd
+    # an injector current for f_L = 50 MHz: I4 = 2 f_L (2 Q) I_osc / f0
     f_l = 50e6
+    loop = make_loop(path=flat_path(1.0), i4=2 * f_l * 24 * (0.45 / 400) / F_OUT)
+    assert model.f_lock(loop) == pytest.approx(f_l, rel=1e-6)
+    p0 = 2 * math.pi * model.kvco(loop, 0.6) * loop.k_pd
     w_l = 2 * math.pi * f_l
     w_c = math.sqrt(p0 ** 2 - w_l ** 2)
-    margin, crossover = model.phase_margin(loop, 0.0, 0.6, f_l)
+    margin, crossover = model.phase_margin(loop, 0.0, 0.6)
     assert crossover == pytest.approx(w_c / (2 * math.pi), rel=1e-3)
     assert margin == pytest.approx(180 - math.degrees(math.atan2(w_c, w_l) + w_c / (2 * F_INJ)), abs=0.05)
 
 
 def test_a_reversed_loop_has_no_margin():
     with pytest.raises(ModelError, match="positive feedback"):
-        model.phase_margin(make_loop(path=flat_path(-1.0)), 0.0, 0.6, 0.0)
+        model.phase_margin(make_loop(path=flat_path(-1.0)), 0.0, 0.6, injection=False)
     with pytest.raises(ModelError, match="right half-plane"):
-        model.phase_margin(make_loop(path=flat_path(-1.0)), math.pi, 0.6, 50e6)
+        model.phase_margin(make_loop(path=flat_path(-1.0)), math.pi, 0.6)
 
 
 def test_the_characteristic_and_its_slope_between_samples():
@@ -107,7 +114,7 @@ def test_the_characteristic_and_its_slope_between_samples():
 
 def test_a_loop_that_never_reaches_unity_gain_fails():
     with pytest.raises(ModelError, match="unity"):
-        model.phase_margin(make_loop(path=flat_path(1e-12)), 0.0, 0.6, 0.0)
+        model.phase_margin(make_loop(path=flat_path(1e-12)), 0.0, 0.6, injection=False)
 
 
 # --- lock point --------------------------------------------------------------------------------------
@@ -133,7 +140,7 @@ def test_a_crossed_pd_holds_the_anti_phase_point_where_its_proportional_path_out
     theta, _ = model.static_phase(weak)
     assert abs(abs(theta) - math.pi) < math.radians(5)
     with pytest.raises(ModelError, match="no stable lock point"):
-        model.static_phase(replace(weak, i4=0.4e-3))
+        model.static_phase(make_loop(r_out=2e6, path=-network_path(), i4=0.4e-3))
 
 
 # --- pull-in -----------------------------------------------------------------------------------------
@@ -211,7 +218,7 @@ def test_ftl_noise_maps_through_k_pd():
     assert loud / quiet == pytest.approx(4, rel=1e-9)
     # the injection takes its share: the PD's noise passes as P / (P + w_L) at 1 MHz
     p0 = 2 * math.pi * model.kvco(loop, vctrl) * 0.1 * abs(np.interp(1e6, PATH_FREQUENCY, network_path()))
-    share = p0 / (p0 + 2 * math.pi * model.f_lock(loop) * math.cos(theta))
+    share = p0 / (p0 + model.injection_pole(loop, theta))
     assert model.dbc(quiet) == pytest.approx(model.dbc((10e-9 / 0.1 * share) ** 2 / 2), abs=0.2)
 
 
@@ -238,7 +245,7 @@ def test_the_figures_of_a_known_loop():
     assert found["pullin_ns"] < 150
     assert found["lock_range_pct"] == pytest.approx(100 * model.f_lock(make_loop()) / F_OUT)
     theta, _ = model.static_phase(loop)
-    margin, _ = model.phase_margin(loop, theta, model.lock_control(loop, theta), model.f_lock(loop))
+    margin, _ = model.phase_margin(loop, theta, model.lock_control(loop, theta))
     assert found["phase_margin_deg"] == pytest.approx(margin)
     assert found["spur_dbc"] > max(found[f"spur_{name}_dbc"] for name in ("harmonic", "kick", "ripple", "offset"))
 
@@ -257,3 +264,27 @@ def test_a_loop_with_no_lock_point_still_gives_its_pull_in_and_says_why_the_rest
     found, notes = model.figures(make_loop(path=-network_path(), r_out=2e4), horizon=40e-9)
     assert "pullin_ns" in found and "phase_margin_deg" not in found and "pn_1mhz_dbc" not in found
     assert any("no lock point" in note for note in notes)
+
+
+def test_a_fixed_injection_pulls_as_adler_says():
+    loop = make_loop()
+    theta = np.radians([-90.0, -30.0, 0.0, 45.0])
+    assert model.pull(loop, theta) == pytest.approx(-model.adler(loop) * np.sin(theta), rel=1e-9, abs=1e-3)
+    low, high = model.lock_edges(loop)
+    assert (low, high) == pytest.approx((-model.adler(loop), model.adler(loop)), rel=1e-4)
+
+
+def test_an_injection_that_weakens_away_from_the_in_phase_point_narrows_the_range_on_both_sides():
+    # the injected current falls to half at quadrature, evenly in theta, and keeps its phase
+    base = make_loop()
+    weaker = make_loop(injected=base.injected * (0.75 + 0.25 * np.cos(2 * (base.pd_theta - base.in_phase))))
+    low, high = model.lock_edges(weaker)
+    assert high == pytest.approx(-low, rel=1e-3)
+    assert 0.5 * model.adler(base) < high < 0.75 * model.adler(base)
+
+
+def test_an_injection_stronger_on_one_side_moves_the_centre():
+    base = make_loop()
+    lopsided = make_loop(injected=base.injected * (1 + 0.3 * np.sin(base.pd_theta - base.in_phase)))
+    low, high = model.lock_edges(lopsided)
+    assert abs(high) != pytest.approx(abs(low), rel=0.05)

@@ -308,3 +308,10 @@ def test_noise_figures_need_the_analysis_temperature(tmp_path):
     runner.run_block = lambda *arguments: (folder, log.replace("TEMP", "T"))
     with pytest.raises(MeasureError, match="temperature"):
         pd_sweep.noise_figures(runner, F_INJ, HELD)
+
+
+def test_the_noise_row_matches_a_frequency_written_with_six_digits(tmp_path):
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum\n1.1115800000e+10 3e-11\n")
+    assert pd_sweep.collector_psd(tmp_path / "noise.txt", 4 * 2778960139.71) == pytest.approx(9e-22)
+    with pytest.raises(MeasureError, match="no single row"):
+        pd_sweep.collector_psd(tmp_path / "noise.txt", 1.1e10)
