@@ -623,3 +623,329 @@ Failures met while drawing:
 * The PD schematic's estimated wire loads (3 fF on the replica's collector, its base and both
   outputs) are ideal capacitors, which LVS refuses. They are gone from the schematic, because every
   row now simulates the extraction in their place.
+
+The model
+=========
+
+``ilfq/model.py`` is the behavioural model of the injection lock and the tracking loop, and
+``ilfq/model_bench.py`` is its command bench. At each corner and band the bench makes its own block
+runs on signoff's header and netlist (the drawn PD, filter and OTA from their extraction). From them
+the model works out the rows pull_in, phase_noise and ftl_stability and prints each term it adds up.
+Nothing is carried over from an earlier run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Block run (deck)
+     - What the model takes from it
+     - CPU at tt, 11 GHz
+   * - VCO with its loads, tone absent (model_vco.sp)
+     - f0, R_p, C, L and Q of the loaded tank with the tail off, and the tank impedance at 3, 4 and
+       5 f_inj. It also gives the noise factor of the pair (short-circuit noise with the tail on against
+       off), the swing, and the free-running frequency against VCTRL from an up and down ramp. Last, the
+       capacitance that VCTRL sees while the VCO runs.
+     - 12 s
+   * - PD and injector with the tank driven at 12 phases (model_pd.sp, model_class_c_noise.sp)
+     - The PD characteristic over a turn. The injector's current at 4 f_inj over the turn, with the
+       tank-driven part taken out by a tone-off run, and its in-phase point. Also i3, i5, the PD's
+       current into the tank at 3 and 5 f_inj, and the ripple at f_inj at the null. The class-C
+       devices' collector noise (.noise at the pulse peak, weighted by the duty) is an estimate and
+       is labelled as one.
+     - 32 s
+   * - Loop path through the top level, tone absent (model_path.sp)
+     - VCTRL per volt of PD output from 1 kHz to 30 GHz through the top level's wiring. This gives
+       the loop's polarity, the PD output pole, and the transfer from VDN - VDP to VCTRL at f_inj.
+     - 1 s
+   * - OTA (ota_dc.sp, ota_ac.sp)
+     - The large-signal transfer with the output held at mid-rail, gm, A, the output swing, R_Z, C_L,
+       the OTA's capacitance on VCTRL and the mirror pole.
+     - 1 s
+   * - 30 mismatch samples (model_offset.sp, model_ota_offset.sp)
+     - PD and OTA offset at VDN - VDP. The sigma gives the +-4 sigma starts of the pull-in.
+     - 45 s
+   * - Noise of the PD loads, filter and OTA (loop_noise.sp)
+     - v_n at 1 MHz, referred to the PD output.
+     - 0.3 s
+
+The equations are these:
+
+* **Injection.** The output phase theta against four times the tone follows
+  d theta / dt = 2 pi (f_free - 4 f_inj + P(theta)). Here P is the injection's pull,
+  (f0 / 2Q) (I_q / 2) / I_osc, with I_q the measured injected current's part in quadrature with the
+  oscillator's own current and I_osc = V / R_p. For a current of fixed size P = -f_L sin(theta), which
+  is Adler's relation.
+* **Tracking loop.** The PD's sample of v_pd(theta) plus the offset is held for each tone period. It
+  goes through the PD output pole and the OTA's measured transfer, less the leak (VCTRL - v_mid) / r_out,
+  then the mirror pole and the VCTRL node (C_v against R_Z and C_L). VCTRL sets f_free through the
+  measured curve and stops at the OTA's output swing. The filter's sections (7 GHz with the OTA's
+  input) are taken as wires.
+* **Pull-in.** The loop starts at its rest, VCTRL where the OTA carries no current with the PD at its
+  mean over a turn plus the offset. The tone is set so that four times it lies 4 % above and 4 % below
+  the free-running frequency there, at +4 sigma and at -4 sigma of offset. The model integrates for
+  400 ns (fourth-order Runge-Kutta, 16 steps a tone period) and judges lock as the lock bench does. The
+  row's figure is the slowest of the four starts, and a start that never locks prints as 400 ns.
+* **Lock point and margin.** The lock point is the stable root of f_free(VCTRL(theta)) - f_out +
+  P(theta) = 0, with VCTRL where the OTA carries no current. The loop gain there is
+  P(s) / (s - 2 pi P'(theta)), with P(s) = -2 pi Kvco v_pd'(theta) H(s) exp(-s T_inj / 2) and H the
+  path run. The phase margin is taken where its magnitude crosses one, in lock and with the
+  injection absent.
+* **Spur.** Four terms per sideband, added as magnitudes:
+  * the injector's 3rd and 5th harmonics through the tank impedance;
+  * the PD's kick through the same;
+  * the ripple's FM, Kvco V_r / (2 f_inj);
+  * the residual free-running offset, df / f_inj, from the sawtooth that the offset leaves between
+    pulses.
+* **Phase noise at 1 MHz.** Each source passes its own closed-loop transfer:
+  * the tone times four through (P + w_L) / (s + P + w_L);
+  * the injector's timing through w_L / (...);
+  * the replica's timing and v_n / K_PD through P / (...);
+  * the oscillator's Leeson noise through s / (...).
+
+The model's tests (tests/test_model.py) check each of these on a loop whose answer is known. The
+bench's readers have tests of their own.
+
+Rows on the present cells
+-------------------------
+
+The model at every corner and band (``python3 -m ilfq.model_bench --corner C --fout-ghz F`` by hand, on
+the extracted PD, filter and OTA) meets phase_noise and misses pull_in and ftl_stability everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Model, 10 / 11 / 12 GHz
+     - tt
+     - slow
+     - fast
+   * - phase_noise, dBc/Hz (limit -125)
+     - -127.6 / -127.6 / -127.6
+     - -127.6 / -127.6 / -127.6
+     - -127.5 / -127.5 / -127.5
+   * - ftl_stability, phase margin in lock, deg (limit 45)
+     - 35.2 / 31.2 / 28.7
+     - 32.3 / 27.1 / 24.9
+     - 43.8 / 41.1 / 38.0
+   * - starts of the pull-in that lock within 400 ns, of 4
+     - 2 / 2 / 3
+     - 2 / 2 / 2
+     - 2 / 2 / 2
+
+These figures come from the model before its pull became the measured quadrature current (the next
+section). That change moved the margin by about 1 degree and the pull-in times by up to a fifth at
+tt, 11 GHz, and the CI run gives the final figures. At every point the start that fails is the one
+where the 4 sigma offset sets the rest further from lock than the start itself (the rest sits 3 to 11 %
+from lock at the present offset of 14 to 19 mV at 4 sigma and A of 9 to 12). This is the rest-point
+problem of the architecture's pull-in section, which the next design takes on. The margin is set by a
+crossover near K_P (92 to 248 MHz) against the 378 MHz PD output pole, the integral zero and the
+sampling, as the architecture's arithmetic said. The phase noise is almost all the tone times four
+(-128.0 dBc/Hz). The replica's timing (-141) and the loop's own noise (-143) come next, and the
+injection and the loop hold the oscillator's own noise to -165 dBc/Hz and below.
+
+Pull-in, model against transistors
+----------------------------------
+
+The transistor pull-in record (records/pull_in.txt, schematic) starts VCTRL 4 % from lock at
+power-up, with the tone at f_out / 4. ``make model-pull-in`` runs the model from the same starts (VCTRL
+and the loop capacitor at the record's VCTRL, no offset, 210 ns, on the schematic as the record is)
+and writes records/model_pull_in.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 24 24
+
+   * - Corner, band
+     - Wiring
+     - Start
+     - Transistors
+     - Model
+   * - tt, 10 GHz
+     - as built
+     - +4 %
+     - 59 ns
+     - 142 ns
+   * - tt, 10 GHz
+     - as built
+     - -4 %
+     - 29 ns
+     - 24 ns
+   * - tt, 11 GHz
+     - as built
+     - +4 %
+     - 61 ns
+     - not locked
+   * - tt, 11 GHz
+     - as built
+     - -4 %
+     - 28 ns
+     - 18 ns
+   * - tt, 12 GHz
+     - as built
+     - +4 %
+     - 61 ns
+     - 95 ns
+   * - tt, 12 GHz
+     - as built
+     - -4 %
+     - 26 ns
+     - 16 ns
+   * - slow, 10 GHz
+     - as built
+     - +4 %
+     - 39 ns
+     - 40 ns
+   * - slow, 10 GHz
+     - as built
+     - -4 %
+     - 36 ns
+     - 20 ns
+   * - slow, 11 GHz
+     - as built
+     - +4 %
+     - 34 ns
+     - 35 ns
+   * - slow, 11 GHz
+     - as built
+     - -4 %
+     - 32 ns
+     - 17 ns
+   * - slow, 12 GHz
+     - as built
+     - +4 %
+     - 35 ns
+     - 35 ns
+   * - slow, 12 GHz
+     - as built
+     - -4 %
+     - 33 ns
+     - 17 ns
+   * - fast, 10 GHz
+     - as built
+     - +4 %
+     - not locked
+     - not locked
+   * - fast, 10 GHz
+     - as built
+     - -4 %
+     - not locked
+     - 32 ns
+   * - fast, 11 GHz
+     - as built
+     - +4 %
+     - not locked
+     - not locked
+   * - fast, 11 GHz
+     - as built
+     - -4 %
+     - not locked
+     - 26 ns
+   * - fast, 12 GHz
+     - as built
+     - +4 %
+     - not locked
+     - not locked
+   * - fast, 12 GHz
+     - as built
+     - -4 %
+     - not locked
+     - 16 ns
+   * - tt, 10 GHz
+     - PD crossed
+     - +4 %
+     - 148 ns
+     - not locked
+   * - tt, 10 GHz
+     - PD crossed
+     - -4 %
+     - 28 ns
+     - 50 ns
+   * - tt, 11 GHz
+     - PD crossed
+     - +4 %
+     - 165 ns
+     - not locked
+   * - tt, 11 GHz
+     - PD crossed
+     - -4 %
+     - 26 ns
+     - 48 ns
+   * - tt, 12 GHz
+     - PD crossed
+     - +4 %
+     - failed
+     - not locked
+   * - tt, 12 GHz
+     - PD crossed
+     - -4 %
+     - 27 ns
+     - 36 ns
+
+They agree on lock or not at 14 of the 18 starts as built, and at 3 of the 5 with the PD crossed
+that ran on transistors (the sixth stopped in the replica's model).
+Where both lock, the model is faster from below (16 to 24 ns against 26 to 36 ns) and slower from
+above at tt (95 and 142 ns against 59 and 61 ns), and it matches slow from above within 2 ns. It
+does not reproduce the transistors at fast, where it locks from below and they do not, or with the
+PD crossed from above, where they lock and it does not. The record's own notes show what the model
+lacks. The transistor runs start at power-up, and the replica's slow base bias kicks VCTRL while the
+PD's outputs still sit near VDD, so by 5 to 15 ns the "-4 %" starts sit between -1.8 and +3.2 % and
+at fast the loop relaxes towards the OTA's balance point at 0.77 V. The model starts settled at the
+record's VCTRL. A power-up transient of the bias and the PD's outputs is the first thing to add
+before the model can stand in for these runs, and the varactors' slow tuning path (below) the second.
+
+Injection weaker away from its in-phase point
+---------------------------------------------
+
+With Adler's fixed current (the injector's 162 uA at its in-phase point) the model's lock range at tt,
+11 GHz was 0.291 %, 35 % above the 0.216 % that the lockrange bench measures on transistors with the
+control held, against the 20 % that the agreement row allows. The sweep shows why. The injected
+current is 162 uA at the in-phase point but 135 to 140 uA at +-90 degrees, where the lock-range edges
+lie, because the pulse meets the tank at another phase there. The model's pull is now the measured
+quadrature current over the turn (trigonometric interpolation of the 12 points) in place of
+-f_L sin(theta). It gives edges of -0.239 and +0.249 % at tt, 11 GHz, a one-sided 0.244 %, and the
+same pull drives the pull-in, the lock point, the margin and the noise transfers.
+
+The PD also puts a current into the tank at 4 f_inj with the tone on, 58 uA differential beyond its
+tone-off part. It sits at +78 degrees to the tank voltage at every phase of the turn. It is therefore
+a change of the PD's load on the tank with the tone on (its switches' gates see another operating
+point), not an injection, and the model leaves it out of the pull.
+
+In-phase point: two ways to read it
+-----------------------------------
+
+The PD's null row (signoff/ilfq_pd.toml) takes the injector's in-phase point from the pulse's
+tone-rate timing and puts the null within +-15 degrees of it (+4.1 degrees at tt). The model takes it
+from the injected current at OUTP with the tank-driven part taken out, as Adler's relation needs it.
+That places the in-phase point 28 degrees later at tt, so the model's null error is -21 to -35 degrees
+over the corners. The tank-driven part is five times the injection (3.6 mS through the 330 ohm feed and
+220 fF), and its change with the tone on bounds the error of removing it at about +-8 degrees, which
+does not explain 28. We have not run a whole-circuit check of which reading is right. The model's lock
+point sits at -17 to -31 degrees of Adler's angle, so the injection carries a steady pull of
+0.1 % in lock. That pull is the model's residual-offset spur term (-46 to -47 dBc).
+
+Block runs that needed care
+---------------------------
+
+* **Empty parameter line.** A block deck with no overrides got an empty ``.param`` line before
+  ``.end``, and ngspice 45 then stopped now and then with "failed to parse .func" (3 runs in 40 of
+  the OTA's deck, none in 60 without the line). Such a deck now gets no line.
+* **CPU of runs made side by side.** The runner took each run's CPU as the change in all children's
+  usage over the run, so two runs at once counted each other (70 s read against 36 s). Each run's
+  CPU is now read from its own process.
+* **Slow tuning path.** About a tenth of any VCTRL step reaches the frequency only through the
+  varactor gates' common mode, which settles through the gate bias network with a time constant near
+  17 ns. The tank bench's ramps therefore correct each period's control by the gates' departure from
+  their bias (weight 0.89 to 0.90) and average the up and down ramps. Against held points at 0.48,
+  0.60 and 0.72 V the curve agrees within 0.04 %. The same network is where the varactor gate bias
+  creeps after power-up (the divider's midpoint and the gate bias fall by 9 and 16 mV over about
+  16 ns at tt). This is the cause that the lockrange bench's notes left open, found but not mended.
+* **Held lock range.** In held runs from power-up the free-running frequency keeps moving (0.7 % over
+  60 ns at tt). The lockrange bench's tone therefore follows a cubic fitted to that creep, and its
+  drift is judged against the tone's own phase. The bench now prints a figure at tt and fast. At slow
+  its centre tone still does not lock within its runs (drift 8 degrees), and neither row needs slow.
+* **Loaded tank.** The loaded tank's Q is 5.3 to 5.6 at 10 to 12 GHz (R_p 160 to 174 ohm differential),
+  not the coil's 12. The injector's feed behind 220 fF and the PD's gate caps load each tank node.
+* **Time step.** Gear at a 2 ps step reads an ideal 11 GHz LC tank 0.62 % low. Every transient
+  frequency in the project carries this error, while the AC f0 does not.
+* **R_Z fault.** The fault with R_Z shorted must short it in the OTA's schematic too, because
+  ``signoff extract`` refuses a layout that LVS does not match, and the model then never sees it.

@@ -71,7 +71,8 @@ def run_job(job):
     if done.returncode != 0:
         tail = done.stderr.strip().splitlines()[-3:]
         lines += [f"  FAILED (exit {done.returncode})"] + [f"  {line}" for line in tail]
-    return lines
+    # records name paths relative to the project
+    return [line.replace(f"{ROOT}/", "") for line in lines]
 
 
 def main(argv=None):
