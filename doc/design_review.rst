@@ -37,17 +37,24 @@ present cells, and "CI" the sign-off run on a clean clone.
        (injector lock bench, tt and slow), below the 0.30 % floor at 12 GHz. Spur -40.2 to -43.8 dBc
        in the lock bench at every corner in CI: the -30 dBc row and the -36 dBc stretch are met. The
        injector's 3rd-harmonic current is about 1.5 x I4, so the spur sits near 5 x f_L rather than
-       the plan's 4 x. Lockrange at fast (records/lockrange_fast.txt) prints no figure:
-       the bench takes the band table's code, and at fast that code's closed loop does not lock at
-       the centre tone (it sits about 5 % high), so the bench stops. Open.
+       the plan's 4 x. The model prints each spur term per sideband and adds them as magnitudes
+       (-31.3 to -33.2 dBc at the 9 points, a bound 12 to 16 dB above the transistors' spur, because the
+       terms do not add in phase). The lockrange bench now holds the control at mid-rail and prints
+       the lock range on transistors: 0.215 % at tt and 0.216 % at fast, 11 GHz (CI and
+       records/lockrange_fast.txt), below the 0.25 % floor.
    * - DR3
      - serious
      - Slow, 10 GHz: with the crossover tied to the lock range, pull-in from 4 % takes 279 to 559 ns.
      - Crossover set by the proportional path near 130 MHz, integral zero near a quarter of it, LPF
        poles at 600 MHz or above.
-     - Partly built: R_Z 70 ohm and C_L 30 pF with an OTA of 5.2 mS. The model's rows come with the
-       model. On transistors (records/pull_in.txt) tt and slow lock from 4 % either side at 10, 11 and
-       12 GHz (26 to 61 ns); at fast no start locks within 210 ns. Open, and listed (pull_in_range).
+     - Partly built: R_Z 70 ohm and C_L 30 pF with an OTA of 5.2 mS. The model's rows run at 3 corners
+       x 3 bands in CI (model bench, extracted PD, filter and OTA). From the loop's rest 2 or 3 of the
+       4 starts (4 % either side, +-4 sigma of offset) lock within 400 ns at every point, so pull_in is
+       missed, and the margin in lock is 25 to 44 degrees against 45 (design notes, The model). The
+       model from the transistor record's starts agrees on lock or not at 14 of 18 (records/
+       model_pull_in.txt). On transistors (records/pull_in.txt) tt and slow lock from 4 % either side
+       at 10, 11 and 12 GHz (26 to 61 ns); at fast no start locks within 210 ns. Open, and listed
+       (pull_in, ftl_stability, pull_in_range).
    * - DR4
      - serious
      - The beat's average at the PD during pull-in is a few mV, comparable with PD and OTA offset, so
@@ -57,8 +64,9 @@ present cells, and "CI" the sign-off run on a clean clone.
        from 30 seeds (loop-offset), against 2 mV. lock_mismatch and spur_mismatch: 5 of 5 samples lock
        at tt (0.17 degrees at most). Trim and lock under mismatch at 10 GHz (records/trim_mismatch.txt,
        5 seeds each): every sample locks, 1.4 to 2.0 degrees at slow (code 11) and 0.24 to 0.52
-       degrees at fast (code 14), spur -39.9 to -43.3 dBc, VCTRL 49.9 to 52.2 %. The offset stays
-       open.
+       degrees at fast (code 14), spur -39.9 to -43.3 dBc, VCTRL 49.9 to 52.2 %. The model draws 30
+       samples at each of its points and starts its pull-in at +-4 sigma of the result (14 to 19 mV on
+       the extracted PD, filter and OTA). The offset stays open.
    * - DR5
      - serious
      - Fixed 80 ns trim runs end before the loop settles, and nine lock points exceed the CPU budget.
@@ -148,7 +156,8 @@ present cells, and "CI" the sign-off run on a clean clone.
        pull-in and 12 GHz for margin.
      - Every budget worked at 10 and 12 GHz.
      - The budget prints both bands (records/budget_tt.txt). The pull-in record runs 10, 11 and
-       12 GHz (records/pull_in.txt). The model's rows come with the model. The MOS varactors give
+       12 GHz (records/pull_in.txt). The model's rows run at 10, 11 and 12 GHz at every corner in CI
+       (see DR3 for their figures). The MOS varactors give
        Kvco of 45 to 61 %/V at mid-rail (VCO bench), four to five times the plan's, so K_P is
        large and the offset's cost with it.
    * - R3-4
@@ -226,8 +235,12 @@ present cells, and "CI" the sign-off run on a clean clone.
      - serious
      - The lockrange bench stopped before it printed a figure.
      - Print the lock range with the control held.
-     - Built: one longer settle run when the loop still creeps, and the centre tone checked with the
-       control held before the edges are searched (tests/test_lockrange.py). Printed in CI.
+     - Built. The free-running frequency creeps through every held run after power-up (0.7 % over
+       60 ns at tt), through the varactor gates' bias network, so the tone follows a cubic fitted to
+       that creep and the drift is judged against the tone's own phase. At tt, 11 GHz the bench
+       prints 0.215 % on transistors and the model's 0.239 % beside it, 11 % apart against the 20 % of
+       model_agreement, in 7 CPU-minutes (tests/test_lockrange.py; CI). At slow the centre tone still
+       does not lock within the run, and neither row needs slow.
    * - RV8
      - serious
      - Far from lock VTEST sits near the OTA's balance point and can look like a mid-rail crossing.

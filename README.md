@@ -102,6 +102,9 @@ Other targets, none of them part of CI:
 | `make crossed-corners` | each block's shortest bench at slow-hot, fast-cold, and passives crossed against the MOS corner | `records/crossed_corners.txt` |
 | `make tables` | the device tables in `tables/` (generated, committed with their generator `ilfq/tables.py`) | |
 | `make pd-null`, `make vco-tune` | the PD and VCO block benches at tt | |
+| `make model` | the model at one corner and band (CORNER, FOUT_GHZ) on the drawn cells, with every figure it works out | |
+| `make model-pull-in` | the model from the starts of the transistor pull-in record, side by side with it | `records/model_pull_in.txt` |
+| `make plots` | the datasheet's plots; the spur plot reads the sign-off run that `make test` leaves in `build/signoff/ilfq` | `doc/plot_*.png`, `records/output_lines.txt` |
 
 Each record begins with the command that made it.
 
@@ -132,12 +135,12 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 | `cells/` | the six leaf cells and the top level `ilfq` (wiring only) |
 | `models/inductor3.spice` | lumped model of the coil, for the kit's inductor3 device |
 | `benches/` | ngspice decks: lock_typ, startup, the block benches, and the band table |
-| `ilfq/` | measurements, trim, command benches, the pull-in budget and sweeps, device tables |
+| `ilfq/` | measurements, trim, the deck runner, command benches, the model and its bench, the pull-in budget and sweeps, plots, device tables |
 | `layout/` | the layout script of the PD, filter and OTA (gdstk, with the kit's PCells through KLayout), the PNG renderer, and the HBT settings put back on the PD's extraction |
 | `signoff/` | the sign-off configurations (the macro, and one for each drawn cell), the locked limits, and the pending list |
 | `records/` | results of the make targets that are too long for CI |
-| `doc/` | the design review table, the design notes and the pictures of the drawn cells |
-| `tests/` | tests of the measurements, the trim, the budget, the band table, the tables and the command benches |
+| `doc/` | the datasheet, the design review table, the design notes, the datasheet's plots and the pictures of the drawn cells |
+| `tests/` | tests of the measurements, the trim, the model, the budget, the band table, the tables and the command benches, and the planted faults (`tests/faults/`) |
 
 ## Runtime
 
