@@ -691,12 +691,15 @@ The equations are these:
   path run. The phase margin is taken where its magnitude crosses one, in lock and with the
   injection absent.
 * **Spur.** Four terms per sideband, added as magnitudes:
+
   * the injector's 3rd and 5th harmonics through the tank impedance;
   * the PD's kick through the same;
   * the ripple's FM, Kvco V_r / (2 f_inj);
   * the residual free-running offset, df / f_inj, from the sawtooth that the offset leaves between
     pulses.
+
 * **Phase noise at 1 MHz.** Each source passes its own closed-loop transfer:
+
   * the tone times four through (P + w_L) / (s + P + w_L);
   * the injector's timing through w_L / (...);
   * the replica's timing and v_n / K_PD through P / (...);
@@ -708,8 +711,8 @@ bench's readers have tests of their own.
 Rows on the present cells
 -------------------------
 
-The model at every corner and band (``python3 -m ilfq.model_bench --corner C --fout-ghz F`` by hand, on
-the extracted PD, filter and OTA) meets phase_noise and misses pull_in and ftl_stability everywhere.
+The model at every corner and band in the CI run of this version (``signoff run signoff/ilfq.toml``,
+extracted PD, filter and OTA) meets phase_noise and misses pull_in and ftl_stability everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -724,24 +727,31 @@ the extracted PD, filter and OTA) meets phase_noise and misses pull_in and ftl_s
      - -127.6 / -127.6 / -127.6
      - -127.5 / -127.5 / -127.5
    * - ftl_stability, phase margin in lock, deg (limit 45)
-     - 35.2 / 31.2 / 28.7
-     - 32.3 / 27.1 / 24.9
-     - 43.8 / 41.1 / 38.0
+     - 33.9 / 29.8 / 27.4
+     - 31.1 / 25.8 / 23.6
+     - 41.7 / 39.2 / 36.4
    * - starts of the pull-in that lock within 400 ns, of 4
      - 2 / 2 / 3
      - 2 / 2 / 2
      - 2 / 2 / 2
+   * - lock range, one-sided, %
+     - 0.253 / 0.244 / 0.241
+     - 0.247 / 0.234 / 0.227
+     - 0.257 / 0.253 / 0.252
 
-These figures come from the model before its pull became the measured quadrature current (the next
-section). That change moved the margin by about 1 degree and the pull-in times by up to a fifth at
-tt, 11 GHz, and the CI run gives the final figures. At every point the start that fails is the one
-where the 4 sigma offset sets the rest further from lock than the start itself (the rest sits 3 to 11 %
-from lock at the present offset of 14 to 19 mV at 4 sigma and A of 9 to 12). This is the rest-point
-problem of the architecture's pull-in section, which the next design takes on. The margin is set by a
-crossover near K_P (92 to 248 MHz) against the 378 MHz PD output pole, the integral zero and the
-sampling, as the architecture's arithmetic said. The phase noise is almost all the tone times four
-(-128.0 dBc/Hz). The replica's timing (-141) and the loop's own noise (-143) come next, and the
-injection and the loop hold the oscillator's own noise to -165 dBc/Hz and below.
+Each start lies exactly 4 % from its own rest, and the rest moves by A times the offset, 0.13 to
+0.22 V of VCTRL at 4 sigma (14 to 19 mV, A of 9 to 12). The starts that fail are those that must then
+take VCTRL further out, into the flat ends of the varactors' tuning curve, where 4 % needs a large swing
+of VCTRL against the OTA's leak. At tt and slow they are +4 % at -4 sigma and -4 % at +4 sigma. At fast
+both starts at +4 sigma fail, because there the rest sits at 0.80 V already with no offset (the OTA's
+balance point at 0.77 V). This is the rest-point problem of the architecture's pull-in section, which
+the next design takes on.
+The margin is set by a crossover near K_P (93 to 248 MHz) against the 378 MHz PD output pole, the
+integral zero and the sampling, as the architecture's arithmetic said. The phase noise is almost all
+the tone times four (-128.0 dBc/Hz). The replica's timing (-140.4 to -141.1) and the loop's own noise
+(-140.4 to -143.8) come next, and the injection and the loop hold the oscillator's own noise to
+-165 dBc/Hz and below. The model's CPU was 1.59 to 1.78 CPU-minutes of ngspice a point, with about 6 s
+of its own.
 
 Pull-in, model against transistors
 ----------------------------------

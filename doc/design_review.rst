@@ -38,10 +38,10 @@ present cells, and "CI" the sign-off run on a clean clone.
        in the lock bench at every corner in CI: the -30 dBc row and the -36 dBc stretch are met. The
        injector's 3rd-harmonic current is about 1.5 x I4, so the spur sits near 5 x f_L rather than
        the plan's 4 x. The model prints each spur term per sideband and adds them as magnitudes
-       (-31.3 to -33.2 dBc at the 9 points, a bound 12 to 16 dB above the transistors' spur, because the
-       terms do not add in phase). The lockrange bench now holds the control at mid-rail and prints
-       the lock range on transistors: 0.215 % at tt and 0.216 % at fast, 11 GHz (CI and
-       records/lockrange_fast.txt), below the 0.25 % floor.
+       (-31.6 to -33.3 dBc at the 9 points in CI, a bound 7 to 16 dB above the transistors' spur,
+       because the terms do not add in phase). The lockrange bench now holds the control at mid-rail
+       and prints the lock range on transistors: 0.215 % at tt, 11 GHz (CI) and 0.210 to 0.221 % at
+       fast, 10 to 12 GHz (records/lockrange_fast.txt), below the 0.25 % floor.
    * - DR3
      - serious
      - Slow, 10 GHz: with the crossover tied to the lock range, pull-in from 4 % takes 279 to 559 ns.
@@ -50,7 +50,7 @@ present cells, and "CI" the sign-off run on a clean clone.
      - Partly built: R_Z 70 ohm and C_L 30 pF with an OTA of 5.2 mS. The model's rows run at 3 corners
        x 3 bands in CI (model bench, extracted PD, filter and OTA). From the loop's rest 2 or 3 of the
        4 starts (4 % either side, +-4 sigma of offset) lock within 400 ns at every point, so pull_in is
-       missed, and the margin in lock is 25 to 44 degrees against 45 (design notes, The model). The
+       missed, and the margin in lock is 23.6 to 41.7 degrees against 45 (design notes, The model). The
        model from the transistor record's starts agrees on lock or not at 14 of 18 (records/
        model_pull_in.txt). On transistors (records/pull_in.txt) tt and slow lock from 4 % either side
        at 10, 11 and 12 GHz (26 to 61 ns); at fast no start locks within 210 ns. Open, and listed

@@ -620,9 +620,12 @@ def make_phase_noise(runs, options):
 
 
 def make_spur(runs, options):
-    transistors, modelled, netlists = spur_points(options.signoff)
-    footer = (f"{command('spur')}: sign-off run {options.signoff}, spec/values.csv row spur (lock bench, "
-              f"netlist {', '.join(netlists)}) and spec/model/*/model_figures.txt spur_dbc")
+    transistors, modelled, _ = spur_points(options.signoff)
+    folder = Path(options.signoff).resolve()
+    shown = folder.relative_to(ngspice.ROOT) if folder.is_relative_to(ngspice.ROOT) else folder.name
+    # signoff marks a run with any schematic cell as schematic; signoff/ilfq.toml extracts the drawn ones
+    footer = (f"{command('spur')}: sign-off run in {shown} of signoff/ilfq.toml (PD, filter and OTA extracted, "
+              f"VCO, injector and bias schematic), row spur of the lock bench and the model's spur_dbc")
     plot_spur(transistors, modelled, Path(options.out) / "plot_spur.png", footer)
 
 

@@ -28,10 +28,15 @@ bias cell are schematic.
 
 The circuit is the reworked one: MOS varactors, an injector that no longer saturates, a PD without a
 keep-alive current, a light filter, the loop's polarity set so that it locks at the injection's
-in-phase point, and a 30 pF loop capacitor. Every figure below comes from the CI run on a clean clone
-(lock bench after trim, lock_typ, startup), at 10, 11 and 12 GHz where the row has bands. Those runs
-simulate the PD, the filter and the OTA from their extracted layout, and the VCO, the injector and the
-bias cell from schematic, so signoff reports each row as met on the schematic.
+in-phase point, and a 30 pF loop capacitor. A behavioural model of the lock and the tracking loop
+(`ilfq/model.py`) takes its parameters from block runs at each corner and band in the same sign-off.
+The datasheet, `doc/datasheet.rst`, gives every row with its margin, the plots and the output's
+lines at k f_inj.
+
+Every figure below comes from the CI run on a clean clone of this version, at 10, 11 and 12 GHz where the
+row has bands. Those runs simulate the PD, the filter and the OTA from their extracted layout and the
+VCO, the injector and the bias cell from schematic, so signoff reports each row as met on the schematic.
+Model rows come from the model, with its block runs made in that CI run.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -46,6 +51,11 @@ bias cell from schematic, so signoff reports each row as met on the schematic.
 | spur_mismatch, same samples | -43.0 to -42.1 dBc | | | at most -30 dBc |
 | startup, code 0 / 15 | 4.1 / 5.8 ns | 3.9 / 8.7 ns | 3.7 / 4.6 ns | at most 10 ns |
 | hbt_vce_tone_off (the project's own row), code 0 / 15 | 1.26 / 1.20 V | 1.33 / 1.14 V | 1.26 / 1.26 V | at most 1.5 V |
+| pull_in (model), slowest of 4 starts from the rest | not locked | not locked | not locked | at most 200 ns (missed) |
+| phase_noise at 1 MHz (model, estimate from .noise) | -127.6 dBc/Hz | -127.6 dBc/Hz | -127.5 dBc/Hz | at most -125 dBc/Hz |
+| ftl_stability, phase margin in lock (model) | 33.9 / 29.8 / 27.4 deg | 31.1 / 25.8 / 23.6 deg | 41.7 / 39.2 / 36.4 deg | at least 45 deg (missed) |
+| model_agreement, lock range, 11 GHz, control held | 11.2 % | | | at most 20 % |
+| lock_range_stretch, transistors, 11 GHz (stretch) | 0.215 % | | | at least 2 % (missed) |
 
 The drawn cells' own rows, from their extraction in the same CI run:
 
@@ -57,21 +67,36 @@ The drawn cells' own rows, from their extraction in the same CI run:
 
 The planted layout fault, the OTA pair's gates swapped where the input buses cross, is caught by LVS.
 
-Three figures per cell are 10 / 11 / 12 GHz. Not met or not built, each in `signoff/pending` with its
-reason: the model's rows (pull_in, phase_noise, ftl_stability, model_agreement), because the model is
-not built; the lock range with the control held, because the lockrange bench stops at its centre check;
-and both planted circuit faults, which lock_typical does not catch.
+Three figures per cell are 10 / 11 / 12 GHz. Not met or not caught, each in `signoff/pending` with its
+reason:
+
+- the model's pull_in: from the loop's rest 2 or 3 of its 4 starts lock within 400 ns at every point;
+- the model's ftl_stability;
+- the model's two faults, the crossed PD aimed at pull_in and R_Z shorted aimed at ftl_stability, which
+  cannot be caught while their rows are missed without them;
+- the two faults aimed at lock_typical, which it does not catch.
+
+The next design, on the model, takes on the loop's rest and margin. The lock range with the control
+held is 0.215 % at tt and 0.210 to 0.221 % at fast (records/lockrange_fast.txt), and the model's lies
+8.5 to 16.9 % from it.
 
 Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt` (schematic): tt and
 slow lock from either side at 10, 11 and 12 GHz within 26 to 61 ns, and fast from no start. The kick
 that the loop gets at power-up moves the starts from below to within about 3 % of lock before the loop
 acts, and with the PD outputs crossed tt still locks from most starts, so the record does not yet show
-the loop's own pull-in from 4 %. The budget at tt, slow and fast (`records/budget.txt`) predicts no
-pull-in at any corner. The other records are the PD and OTA offset on the extracted cells, trim under mismatch
-at slow and fast (every sample locks), the PD null at slow and fast, trim and lock between the band
-centres, the lock range at fast (no figure) and the crossed corners. These records are schematic but
-the offset, which was run on the extracted PD, filter and OTA. The design notes in
-`doc/design_notes.rst` explain them.
+the loop's own pull-in from 4 %. The model from the same starts (`records/model_pull_in.txt`) agrees
+on lock or not at 14 of the 18 starts. The budget at tt, slow and fast (`records/budget.txt`) predicts
+no pull-in at any corner. The other records are:
+
+- the PD and OTA offset on the extracted cells;
+- trim under mismatch at slow and fast (every sample locks);
+- the PD null at slow and fast;
+- trim and lock between the band centres;
+- the lock range at fast;
+- the crossed corners.
+
+These records are schematic, except the offset and the lock range at fast, which ran on the extracted
+PD, filter and OTA. The design notes in `doc/design_notes.rst` explain them.
 
 ## Set-up and use
 
@@ -144,18 +169,18 @@ code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST r
 
 ## Runtime
 
-From two CI runs on clean clones of the same circuit (the second differs only in these documents), on
-8 cores with no other run of ours (one ngspice thread a run). Their figures agree to the last digit,
-but their CPU times differ by a quarter, so the machine's speed varied. The CPU times of the lock
-bench are those it prints. The others were not recorded per run.
+From the CI run on a clean clone of this version, on 8 cores with no other run beside it (one ngspice
+thread a run). Each command bench prints the CPU time of its own ngspice runs. The deck benches' times
+were not recorded per run. An earlier CI run of the same circuit read the lock bench at 5.0 to 9.4
+CPU-minutes a point, so the machine's speed varies between runs by up to a factor of two.
 
 | Bench | CPU time in the CI run | Budget |
 |---|---|---|
-| lock | first run: 5.0 to 5.8 CPU-minutes a point at tt (10 and 12 GHz) and slow, 6.5 to 7.0 at fast and at tt, 11 GHz (the trim runs a third code), 54.5 for 9 points; second run: 6.2 to 9.4, 68.4 for 9 points | 6 a point, 54 in all |
-| lockrange | not recorded (it stops at its centre check) | 10 |
+| lock | 3.0 to 5.0 CPU-minutes a point (4 runs at fast and at tt, 11 GHz, where the trim runs a third code; 3 elsewhere), 34.2 for 9 points | 6 a point, 54 in all |
+| model | 1.59 to 1.78 CPU-minutes of ngspice a point and about 6 s of its own, 15.3 for 9 points | 2 a point, 18 in all |
+| lockrange | 6.3 CPU-minutes (the transistor search and the model's tank and injector runs) | 10 |
 | lock_typ, startup, faults, the drawn cells' rows | not recorded per run | 18 + 6, and the faults |
-| model | not built | 18 |
 
-The whole CI run took 18.7 and 26.1 minutes of wall time and about 101 and 127 CPU-minutes (user and
-system time). The lock bench misses its 6 CPU-minutes at four and at all nine of nine points, and CI its
-100 CPU-minutes, which is listed in `signoff/pending` (lock_bench_cpu).
+The model's two faults aim at rows that are missed without them, so signoff does not run them. The
+whole CI run took 22.0 minutes of wall time and about 117 CPU-minutes (user and system time), against
+its 100 CPU-minutes, which stays listed in `signoff/pending` (lock_bench_cpu).
