@@ -267,10 +267,10 @@ def simulate(loop, f_ref, v_os, horizon=HORIZON, theta0=0.0, start=None):
     """Integrate the loop with the tone at f_ref / 4, every start at once, from its rest or from VCTRL
     and the loop capacitor at START.
 
-    F_REF, V_OS and START are arrays of one value a start. Returns the phase at the start of each tone period
-    (radians, shape cycles x starts) and VCTRL at the end. Fixed-step fourth-order Runge-Kutta with
-    STEPS_PER_CYCLE steps a tone period, and the PD's sample held over each period. VCTRL and the loop
-    capacitor stop at the OTA's output range, where its output stage runs out of headroom.
+    F_REF, V_OS and START are arrays of one value a start. Returns the phase at the start of each tone
+    period (radians, shape cycles x starts) and VCTRL at the end. Fixed-step fourth-order Runge-Kutta
+    with STEPS_PER_CYCLE steps a tone period, and the PD's sample held over each period. VCTRL and the
+    loop capacitor stop at the OTA's output range, where its output stage runs out of headroom.
     """
     f_ref, v_os = np.atleast_1d(np.asarray(f_ref, dtype=float)), np.atleast_1d(np.asarray(v_os, dtype=float))
     if f_ref.shape != v_os.shape:
