@@ -150,6 +150,14 @@ def number(value):
     return f"{value:.12g}"
 
 
+def param_line(overrides):
+    """The overrides as one .param line, or none at all: an empty .param line made ngspice 45 fail now
+    and then with "failed to parse .func" (3 runs in 40 of the OTA's deck)."""
+    if not overrides:
+        return []
+    return [".param " + " ".join(f"{name}={number(value)}" for name, value in overrides.items())]
+
+
 def build_deck(template, header, netlist, band_lines, overrides, extra=(), probes=(), title="lock", top=TOP):
     """The lock_typ deck with our models, cells and band table in place of its includes, and its parameters overridden.
 
@@ -171,7 +179,7 @@ def build_deck(template, header, netlist, band_lines, overrides, extra=(), probe
     if probes:
         body = add_probes(body, probes)
 
-    tail = list(extra) + [".param " + " ".join(f"{name}={number(value)}" for name, value in overrides.items())]
+    tail = list(extra) + param_line(overrides)
     ends = list(END.finditer(body))
     if ends:
         body = body[:ends[-1].start()] + "\n".join(tail) + "\n" + body[ends[-1].start():]
@@ -296,11 +304,7 @@ def block_deck(template, header, netlist, overrides, title=None, includes=()):
         raise BenchError("the deck template has no '.include ../cells/...' line to replace")
     body = CELL_INCLUDE.sub("", lines[1])
     body = "".join(f'.include "{path}"\n' for path in (header, netlist, *includes)) + body
-    # An empty .param line made ngspice 45 fail now and then with "failed to parse .func" (3 runs in
-    # 40 of the OTA's deck), so a deck without overrides gets none
-    params = ""
-    if overrides:
-        params = ".param " + " ".join(f"{name}={number(value)}" for name, value in overrides.items()) + "\n"
+    params = "".join(line + "\n" for line in param_line(overrides))
     ends = list(END.finditer(body))
     if not ends:
         raise BenchError("the deck template has no .end line")

@@ -212,14 +212,21 @@ def offset_figures(corner, work, seeds=SEEDS):
     repeat = offset_sample(corner, 1, Path(work) / "repeat")
     if repeat != rows[0]:
         raise measure.MeasureError(f"seed 1 gave {rows[0]} and then {repeat}: mismatch draws are not repeatable")
+    found = offset_statistics(rows)
+    return {"samples": seeds, "vos_mean_mv": found["mean_v"] * 1e3, "vos_sigma_mv": found["sigma_v"] * 1e3,
+            "vos_4sigma_mv": 4 * found["sigma_v"] * 1e3, "pd_sigma_mv": found["pd_sigma_v"] * 1e3,
+            "ota_sigma_mv": found["ota_sigma_v"] * 1e3, "vos_worst_mv": found["worst_v"] * 1e3}
+
+
+def offset_statistics(rows):
+    """Mean, sigma and worst of the PD's and OTA's offsets (V, one pair of a sample) and their sum."""
     if rows[0] == rows[1]:
         raise measure.MeasureError("seeds 1 and 2 gave the same offsets: the mismatch sections are not active")
     pd = numpy.array([row[0] for row in rows])
     ota = numpy.array([row[1] for row in rows])
     total = pd + ota
-    return {"samples": seeds, "vos_mean_mv": float(total.mean() * 1e3), "vos_sigma_mv": float(total.std(ddof=1) * 1e3),
-            "vos_4sigma_mv": float(4 * total.std(ddof=1) * 1e3), "pd_sigma_mv": float(pd.std(ddof=1) * 1e3),
-            "ota_sigma_mv": float(ota.std(ddof=1) * 1e3), "vos_worst_mv": float(abs(total).max() * 1e3)}
+    return {"mean_v": float(total.mean()), "sigma_v": float(total.std(ddof=1)), "worst_v": float(abs(total).max()),
+            "pd_sigma_v": float(pd.std(ddof=1)), "ota_sigma_v": float(ota.std(ddof=1))}
 
 
 BENCHES = {"pd-null": pd_figures, "loop-ac": loop_ac, "ota-dc": ota_figures, "loop-noise": noise_figures,

@@ -76,13 +76,7 @@ def offset_sample(runner, seed, f_inj, amplitude):
 def offset_figures(runner, f_inj, amplitude, seeds=SEEDS):
     with ThreadPoolExecutor(2) as pool:
         rows = list(pool.map(lambda seed: offset_sample(runner, seed, f_inj, amplitude), range(1, seeds + 1)))
-    if rows[0] == rows[1]:
-        raise measure.MeasureError("seeds 1 and 2 gave the same offsets: the mismatch sections are not active")
-    pd = numpy.array([row[0] for row in rows])
-    ota = numpy.array([row[1] for row in rows])
-    total = pd + ota
-    return {"samples": seeds, "sigma_v": float(total.std(ddof=1)), "mean_v": float(total.mean()),
-            "pd_sigma_v": float(pd.std(ddof=1)), "ota_sigma_v": float(ota.std(ddof=1))}
+    return {"samples": seeds} | loop_blocks.offset_statistics(rows)
 
 
 def noise_figures(runner, replica_current, temperature):
