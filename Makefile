@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FOUT_GHZ ?= 11
 
-.PHONY: setup lock test unit signoff gds extract layout-png offset-extracted tables pd-null vco-tune budget pull-in sweeps crossed-corners model model-pull-in plots clean
+.PHONY: setup lock test unit signoff gds extract layout-png offset-extracted tables pd-null vco-tune budget pull-in sweeps crossed-corners model model-pull-in design-point plots clean
 
 # Python packages the benches, tests and plots import; the kit, ngspice and signoff come with the machine
 setup:
@@ -72,7 +72,7 @@ budget: setup
 
 # Recorded whole-circuit runs, too long for CI; each writes records/NAME.txt starting with its command
 pull-in: setup
-	$(PYTHON) -m ilfq.pullin --all --jobs 6 --record records/pull_in.txt
+	$(PYTHON) -m ilfq.pullin --all --jobs 4 --record records/pull_in.txt
 
 sweeps: setup
 	$(PYTHON) -m ilfq.sweeps trim_mismatch --jobs 6 --record records/trim_mismatch.txt
@@ -88,6 +88,11 @@ model: extract
 # The model from the starts of the transistor pull-in record, side by side with it (schematic, as the record)
 model-pull-in: setup
 	$(PYTHON) -m ilfq.model_pullin --jobs 3 --record records/model_pull_in.txt
+
+# The tracking loop's design point on the model: each budget factor swept about the present cells'
+# loop at tt, slow and fast, 10 and 12 GHz, on the extracted PD, filter and OTA
+design-point: extract
+	ILFQ_EXTRACTED=$(DRAWN) $(PYTHON) -m ilfq.design_point --jobs 3 --record records/design_point.txt
 
 # The datasheet's plots (doc/plot_*.png) and the output's lines at k f_inj (records/output_lines.txt);
 # the spur plot reads the sign-off run that make test leaves in build/signoff/ilfq
