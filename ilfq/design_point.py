@@ -109,22 +109,12 @@ def variant(loop, factors):
 
 # --- trim and pull-in -----------------------------------------------------------------------------
 
-def trimmed_offset(loop, tolerance=1e-5):
+def trimmed_offset(loop):
     """The offset at the PD output that puts the unlocked loop's rest at its locked VCTRL, as the offset
     trim does (within half a step, which the rest error carries)."""
     target = model.lock_control(loop)
-    low, high = -0.2, 0.2
-    direction = model.rest(loop, high) - model.rest(loop, low)
-    if direction == 0:
-        raise DesignError("the rest does not move with the offset, so no trim can set it")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if (model.rest(loop, middle) - target) * direction > 0:
-            high = middle
-        else:
-            low = middle
-    found = (low + high) / 2
-    if abs(model.rest(loop, found) - target) > 1e-3:
+    found = model.offset_for_rest(loop, target)
+    if found is None:
         raise DesignError(f"no offset within +-0.2 V puts the rest at the locked VCTRL {target:.3f} V")
     return found
 

@@ -242,6 +242,23 @@ def rest(loop, v_os=0.0):
     return settled_control(loop, loop.sign * (pd_mean(loop) + v_os))
 
 
+def offset_for_rest(loop, vctrl, span=0.2):
+    """The offset at the PD output (within +-SPAN V) that rests the unlocked loop at VCTRL, as the offset
+    trim sets it; None where no offset in the span does."""
+    low, high = -span, span
+    direction = rest(loop, high) - rest(loop, low)
+    if direction == 0:
+        return None
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (rest(loop, middle) - vctrl) * direction > 0:
+            high = middle
+        else:
+            low = middle
+    found = (low + high) / 2
+    return found if abs(rest(loop, found) - vctrl) <= 1e-3 else None
+
+
 def derivatives(loop, state, f_ref, held):
     """Time derivatives of the state (theta, v_d, mirror current, VCTRL, C_L voltage).
 

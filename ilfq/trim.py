@@ -1,5 +1,7 @@
-"""Tester trim of the band code: step towards the code whose settled VTEST sits at mid-rail."""
+"""Tester trim: the band code whose settled VTEST sits at mid-rail, then the offset code that rests the
+unlocked loop at that band's locked VTEST."""
 
+import math
 import sys
 from dataclasses import dataclass
 from typing import NamedTuple
@@ -186,3 +188,73 @@ def trim(f_inj_hz, run, vdd, start, codes=range(16), log=to_stderr):
                 return TrimResult(step.code, step.vtest, steps)
             raise TrimError(f"trim: code {earlier.code} again after code {step.code}: "
                             f"no code between them locks")
+
+
+# --- offset code -------------------------------------------------------------------------------------
+
+OFFSET_CODES = range(32)
+OFFSET_START = 16
+OFFSET_PROBE = 8
+
+
+class OffsetResult(NamedTuple):
+    code: int
+    rest: float
+    steps: list
+
+
+def offset_trim(read_rest, target, start=OFFSET_START, codes=OFFSET_CODES, log=to_stderr):
+    """Step the offset code until the unlocked loop's rest VTEST sits nearest TARGET, the band's locked
+    VTEST. READ_REST(code) gives the settled rest VTEST with the tone detuned far from lock.
+
+    A higher code raises VDN - VDP, and so the rest. The first two reads (START, then OFFSET_PROBE codes
+    towards TARGET) give the rest's step a code, from which we jump to the code that should cross, and
+    then step one code at a time until the rest crosses TARGET, keeping the nearer of the last two.
+    """
+    codes = list(codes)
+    if start not in codes:
+        raise TrimError(f"offset trim: start code {start} is outside codes {codes[0]}..{codes[-1]}")
+    if not math.isfinite(target):
+        raise TrimError(f"offset trim: target VTEST {target!r} is not a number")
+    read = {}
+
+    def rest_at(code):
+        if code not in read:
+            try:
+                value = float(read_rest(code))
+            except NotSettled as error:
+                raise TrimError(f"offset trim: at code {code} the rest never settled: {error}") from error
+            except Exception as error:
+                raise TrimError(f"offset trim: the rest run at code {code} failed: {error}") from error
+            if not math.isfinite(value):
+                raise TrimError(f"offset trim: the rest at code {code} is not a number")
+            read[code] = value
+            log(f"offset trim: code {code:2d}  rest VTEST {value:.4f} V  against {target:.4f} V")
+        return read[code]
+
+    first = rest_at(start)
+    direction = 1 if first < target else -1
+    probe = min(max(start + direction * OFFSET_PROBE, codes[0]), codes[-1])
+    if probe == start:
+        raise TrimError(f"offset trim: the rest {first:.4f} V needs a code beyond {start}, the end of the range")
+    slope = (rest_at(probe) - first) / (probe - start)
+    if not slope > 0:
+        raise TrimError(f"offset trim: the rest does not rise with the code ({first:.4f} V at code {start}, "
+                        f"{read[probe]:.4f} V at code {probe})")
+    code = min(max(int(round(start + (target - first) / slope)), codes[0]), codes[-1])
+
+    # one code at a time until the rest crosses the target
+    while True:
+        value = rest_at(code)
+        step = 1 if value < target else -1
+        neighbour = code + step
+        if neighbour not in codes:
+            side = "below" if step > 0 else "above"
+            raise TrimError(f"offset trim: the rest {value:.4f} V is still {side} {target:.4f} V at code {code}, "
+                            f"the end of the range")
+        other = rest_at(neighbour)
+        if (other < target) != (value < target) or other == target:
+            nearer = min((code, neighbour), key=lambda each: abs(read[each] - target))
+            steps = [(each, read[each]) for each in read]
+            return OffsetResult(nearer, read[nearer], steps)
+        code = neighbour

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ilfq import trim as tester  # noqa: E402
 from ilfq.trim import NotSettled, TrimError, judge, settled, trim  # noqa: E402
 
 VDD = 1.2
@@ -279,3 +280,52 @@ def test_a_jump_stops_at_the_end_of_the_range():
     result = trim(F_INJ, run, VDD, 13, log=quiet)
     assert run.calls == [13, 15, 14]
     assert result.code == 14
+
+
+# --- offset code -------------------------------------------------------------------------------------
+
+def linear_rest(at_zero, per_code, calls=None):
+    def read(code):
+        if calls is not None:
+            calls.append(code)
+        return at_zero + per_code * code
+    return read
+
+
+@pytest.mark.parametrize("target_code", [3.3, 11.6, 16.0, 22.45, 29.9])
+def test_offset_trim_lands_within_half_a_step(target_code):
+    calls = []
+    read = linear_rest(0.40, 0.012, calls)
+    result = tester.offset_trim(read, 0.40 + 0.012 * target_code, log=lambda line: None)
+    assert result.code == round(target_code)
+    assert abs(result.rest - (0.40 + 0.012 * target_code)) <= 0.006 + 1e-12
+    assert len(calls) == len(set(calls)) and len(calls) <= 6
+
+
+def test_offset_trim_keeps_a_code_at_either_end():
+    assert tester.offset_trim(linear_rest(0.40, 0.012), 0.40 + 0.012 * 0.2, log=lambda line: None).code == 0
+    assert tester.offset_trim(linear_rest(0.40, 0.012), 0.40 + 0.012 * 30.8, log=lambda line: None).code == 31
+
+
+def test_offset_trim_fails_beyond_the_range():
+    with pytest.raises(tester.TrimError, match="end of the range"):
+        tester.offset_trim(linear_rest(0.40, 0.012), 0.40 + 0.012 * 33, log=lambda line: None)
+    with pytest.raises(tester.TrimError, match="end of the range"):
+        tester.offset_trim(linear_rest(0.40, 0.012), 0.40 - 0.012 * 2, log=lambda line: None)
+
+
+def test_offset_trim_fails_when_the_rest_falls_with_the_code():
+    with pytest.raises(tester.TrimError, match="does not rise"):
+        tester.offset_trim(linear_rest(0.80, -0.012), 0.70, log=lambda line: None)
+
+
+def test_offset_trim_fails_when_the_rest_never_settles():
+    def read(code):
+        raise tester.NotSettled("VTEST has not settled by 150.0 ns (it moved 9.0 mV over the last 5.0 ns)")
+    with pytest.raises(tester.TrimError, match="never settled"):
+        tester.offset_trim(read, 0.6, log=lambda line: None)
+
+
+def test_offset_trim_fails_on_a_garbled_read():
+    with pytest.raises(tester.TrimError, match="not a number"):
+        tester.offset_trim(lambda code: float("nan"), 0.6, log=lambda line: None)
