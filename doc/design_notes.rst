@@ -933,6 +933,99 @@ does not explain 28. We have not run a whole-circuit check of which reading is r
 point sits at -17 to -31 degrees of Adler's angle, so the injection carries a steady pull of
 0.1 % in lock. That pull is the model's residual-offset spur term (-46 to -47 dBc).
 
+Design point for pull-in from the rest
+--------------------------------------
+
+``make design-point`` (records/design_point.txt, block runs on the extracted PD, filter and OTA) takes
+the model's loop at tt, slow and fast, 10 and 12 GHz, and changes one factor of the budget at a time,
+then a grid about the chosen point. Each variant is judged from the trimmed rest: the offset is set so
+that the unlocked loop rests at its locked VCTRL, the tuning curve is moved so that mid-rail runs at
+f_out (as the band trim aims), and the rest error after trim is 2 mV at 4 sigma. The six starts are 4 %
+above and below with rest errors of 0 and +-4 sigma, 300 ns each. The small-signal path is rebuilt from
+the state equations' own parts (PD pole, gm with half its current through the mirror's pole, R_Z, C_L,
+the VCTRL node and the OTA's output resistance), which differs from the measured path by 0.8 to 2.9 dB
+and 12 to 21 degrees at most up to 1 GHz, and by about a degree of margin at the present point.
+
+A point meets the design targets when all six starts lock within 150 ns, K_P is 180 MHz or less, and the
+phase margin is at least 50 degrees in lock and 40 with the injection absent.
+
+.. list-table:: Design point on the model (records/design_point.txt)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Point, tt / slow / fast
+     - K_P, MHz
+     - lag at 4 %, deg
+     - PM lock, deg
+     - PM free, deg
+     - starts locked, of 6
+     - worst pull-in, ns
+   * - 10 GHz, present cells, trimmed
+     - 129 / 151 / 90
+     - 96 / 98 / 94
+     - 32 / 29 / 36
+     - 25 / 22 / 26
+     - 4 / 4 / 4
+     - none / none / none
+   * - 12 GHz, present cells, trimmed
+     - 164 / 192 / 116
+     - 101 / 103 / 100
+     - 27 / 21 / 35
+     - 21 / 16 / 26
+     - 3 / 3 / 4
+     - none / none / none
+   * - 10 GHz, PD pole 2 GHz alone
+     - 185 / 227 / 121
+     - 61 / 59 / 62
+     - 52 / 51 / 50
+     - 45 / 45 / 41
+     - 6 / 6 / 6
+     - 41 / 36 / 66
+   * - 12 GHz, PD pole 2 GHz alone
+     - 258 / 323 / 172
+     - 63 / 62 / 65
+     - 50 / 46 / 52
+     - 44 / 42 / 44
+     - 6 / 6 / 6
+     - 32 / 29 / 48
+   * - 10 GHz, chosen: R_Z 45 ohm, C_L 60 pF, V_pk x 1.3 at fast
+     - 121 / 138 / 112
+     - 56 / 56 / 56
+     - 61 / 60 / 61
+     - 51 / 51 / 50
+     - 6 / 6 / 6
+     - 90 / 86 / 97
+   * - 12 GHz, chosen: R_Z 35 ohm, C_L 60 pF, V_pk x 1.3 at fast
+     - 133 / 155 / 126
+     - 59 / 59 / 59
+     - 58 / 57 / 58
+     - 48 / 49 / 48
+     - 6 / 6 / 6
+     - 86 / 83 / 95
+
+The trim alone leaves the loop where it was: its path lags 94 to 103 degrees at the 4 % beat, so
+K = f_L + K_P cos(phi) is near zero or negative, and two to three of the six starts fail at every point.
+The PD's output pole is the lever that matters. At 2 GHz the lag falls to about 60 degrees and every
+start locks within 66 ns, but K_P then rises to 172 to 323 MHz (the pole no longer cuts the path at the
+beat), and the margin stays near 45 to 52 degrees. R_Z brings K_P back under 180 MHz, and C_L at 60 pF
+moves the integral zero down to give the margin back. That costs pull-in time through the OTA's leak
+(C_L A / gm, 112 to 128 ns), so the chosen point pulls in within 83 to 97 ns rather than 30 to 70.
+Because K_P grows about as f cubed across the bank, R_Z steps with B3 (45 ohm for the 10 GHz codes,
+35 ohm for 11 and 12 GHz). At fast the present V_pk (57 mV) leaves 10 GHz at 158 to 209 ns, so V_pk
+there must rise by about 1.3 times, while slow, 12 GHz must not rise (201 MHz of K_P at 1.3 times): the
+PD's spread over the corners must shrink to about 1.5 times, as its budget line says.
+
+The grid also ran the chosen point with the OTA's gm following the corner (0.55 and 1.6 times tt's at
+slow and fast), which a tail set for VSG = VDD/2 gives. Slow then pulls in within 153 to 300 ns and fast,
+12 GHz needs 178 to 253 MHz of K_P, so no single R_Z and C_L meets all three corners. A first OTA with
+such a tail held its balance point within 8 mV of VDD/2 at every corner and over -20 to 85 C and the
+supply (ota-balance bench, schematic), with gm of 2.4, 5.4 and 8.3 mS at slow, tt and fast. On the
+design point's loops with those figures (gm 0.46 and 1.69 times, A 10.4 and 8.1) slow pulled in within
+178 to 300 ns and fast, 12 GHz needed 209 to 294 MHz of K_P. It was drawn and passed its cell's
+sign-off, but it was not taken. The balance point must track the locked VCTRL over temperature and
+supply at each process while gm stays within about 20 % over the corners, and the offset trim takes out
+the process part.
+
 Block runs that needed care
 ---------------------------
 
