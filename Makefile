@@ -79,6 +79,7 @@ sweeps: setup
 	$(PYTHON) -m ilfq.sweeps lockrange_fast --jobs 3 --record records/lockrange_fast.txt
 	$(PYTHON) -m ilfq.sweeps lock_between --jobs 2 --record records/lock_between.txt
 	$(PYTHON) -m ilfq.sweeps pd_null_corners --jobs 2 --record records/pd_null_corners.txt
+	$(PYTHON) -m ilfq.sweeps pd_trim --jobs 1 --record records/pd_trim.txt
 
 # The model at one corner and band by hand, on the drawn cells' extraction (the sign-off runs it everywhere)
 CORNER ?= tt

@@ -31,7 +31,7 @@ xmtv tail ivco 0 0 sg13_lv_nmos w=175u l=0.5u ng=35 as=34p ad=30p ps=189u pd=187
 rtail vdd tail 250
 
 xinj vdd 0 inj outp outn iinj vbb ilfq_inj
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 xlpf vdp vdn fp fn 0 ilfq_lpf
 xota vdd 0 fp fn vctrl vtest iota ilfq_ota
 xcvc vctrl 0 cap_cmim w=26u l=26u

@@ -32,7 +32,7 @@ xinj vddi 0 inj oi outn iinj vbb ilfq_inj
 vmi outp oi 0
 
 * PD and LPF as the tone's and VBB's other load
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 xlpf vdp vdn vip vin 0 ilfq_lpf
 
 .options method=gear reltol=1e-4

@@ -42,7 +42,7 @@ rb0 d0 b0 1k
 xbias vdd 0 ibias ivco iinj ipd iota vbb ilfq_bias
 xvco vdd 0 outp outn vctrl b3 b2 b1 b0 ivco ilfq_vco
 xinj vdd 0 inj outp outn iinj vbb ilfq_inj
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 xlpf vdp vdn fp fn 0 ilfq_lpf
 
 * the OTA's tail diode as the load on IOTA

@@ -12,6 +12,7 @@
 .param fcurve=0
 .param fcube=0
 .param code={code_11g0}
+.param ocode=16
 .param vhold={vdd/2}
 .param powerup=1
 .param atone=0.6325
@@ -46,7 +47,19 @@ rb2 d2 b2 1k
 rb1 d1 b1 1k
 rb0 d0 b0 1k
 
-xdut vdd 0 inj ibias outp outn b3 b2 b1 b0 vtest ilfq
+* offset trim code through 1 kohm per pin
+vo4 e4 0 {vdd*(floor(ocode/16)-2*floor(ocode/32))}
+vo3 e3 0 {vdd*(floor(ocode/8)-2*floor(ocode/16))}
+vo2 e2 0 {vdd*(floor(ocode/4)-2*floor(ocode/8))}
+vo1 e1 0 {vdd*(floor(ocode/2)-2*floor(ocode/4))}
+vo0 e0 0 {vdd*(ocode-2*floor(ocode/2))}
+ro4 e4 o4 1k
+ro3 e3 o3 1k
+ro2 e2 o2 1k
+ro1 e1 o1 1k
+ro0 e0 o0 1k
+
+xdut vdd 0 inj ibias outp outn b3 b2 b1 b0 o4 o3 o2 o1 o0 vtest ilfq
 
 * control held; the OTA's output current goes into this source
 vhold xdut.vctrl 0 {vhold}

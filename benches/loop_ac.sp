@@ -15,7 +15,7 @@ voutn outn 0 {vdd}
 xbias vdd 0 ibias ivco iinj ipd iota vbb ilfq_bias
 vivco ivco 0 0.3
 viinj iinj 0 0.6
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 xlpf vdp vdn fp fn 0 ilfq_lpf
 xota vdd 0 fp fn vctrl vtest iota ilfq_ota
 

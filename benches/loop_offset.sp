@@ -22,7 +22,7 @@ voutn outn 0 sin({vdd} {-amp} {4*finj*33/32})
 xbias vdd 0 ibias ivco iinj ipd iota vbb ilfq_bias
 vivco ivco 0 0.3
 viinj iinj 0 0.6
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 xlpf vdp vdn fp fn 0 ilfq_lpf
 xota vdd 0 fp fn vctrl vtest iota ilfq_ota
 xcvar vctrl 0 cap_cmim w=21.5u l=21.5u

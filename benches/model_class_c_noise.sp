@@ -31,7 +31,7 @@ vmi outp oi 0
 hinj ninj 0 vmi 1
 
 * PD, with the replica's collector (the switches' common source) held by vsx, whose current is read
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 vsx xpd.sx 0 {vsx}
 hrep nrep 0 vsx 1
 

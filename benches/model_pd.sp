@@ -34,7 +34,7 @@ xinj vdd 0 inj oi outn iinj vbb ilfq_inj
 vmi outp oi 0
 
 * PD, with ammeters on its tank pins
-xpd vdd 0 inj pp pn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj pp pn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 vmp outp pp 0
 vmn outn pn 0
 

@@ -40,7 +40,7 @@ xbias vdd 0 ibias ivco_spare iinj ipd iota vbb ilfq_bias
 rspare ivco_spare 0 2.5k
 xvco vddv 0 outp outn vctrl b3 b2 b1 b0 ivco ilfq_vco
 xinj vdd 0 inj outp outn iinj vbb ilfq_inj
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 rsrc inj 0 50
 rota iota 0 5k
 

@@ -23,7 +23,7 @@ xbias vdd 0 ibias ivco iinj ipd iota vbb ilfq_bias
 vivco ivco 0 0.3
 viota iota 0 0.6
 xinj vdd 0 inj outp outn iinj vbb ilfq_inj
-xpd vdd 0 inj outp outn vdp vdn ipd vbb ilfq_pd
+xpd vdd 0 inj outp outn vdp vdn ipd vbb vdd 0 0 0 0 ilfq_pd
 
 * LPF load, as in the macro
 xlpf vdp vdn vip vin 0 ilfq_lpf

@@ -45,6 +45,9 @@ Ports
    * - B3..B0
      - input
      - band code, static CMOS levels, B3 the MSB; each step adds tank capacitance and lowers the frequency
+   * - O4..O0
+     - input
+     - PD offset trim, static CMOS levels, O4 the MSB; each step raises the PD output (VDN - VDP) by about 1.3 mV, code 16 is the middle
    * - VTEST
      - output
      - VCTRL through 5 kohm, for the tester's probe (1 pF, 1 Mohm)

@@ -229,6 +229,95 @@ The kit's 10 nm width sigma is 1 % of a 1 um wide resistor, so the loads are 4 u
 the switches' 2 nm length sigma set much of their offset; at 0.18 um it fell from 3.7 to 2.7 mV (12
 seeds) for 4 % of K_PD.
 
+PD offset trim
+--------------
+
+The PD's offset now has a trim on its loads, set by the tester on O4..O0. It is a 5-bit DAC that
+steers unit sinks of about 0.35 uA: bit k sends 2^k units to VDP while its pin is high and to VDN while
+it is low. All 31 units draw current at every code and only their split moves, so the outputs' common
+level does not depend on the code. Raising the code lowers VDP and so raises VDN - VDP.
+
+The unit current is IPD / 74. A four-high stack of xmd's device takes a quarter of IPD, a pMOS mirror
+divides it by three, and six units in a diode bias the 31. The replica's mirror hangs on the same
+gate, so the step follows the replica's current. The stack's drain-end device is 0.8 um long, which
+keeps its ratio to IPD within 0.6 % from -20 to 85 C (2.6 % with four of 0.5 um). The units are
+0.6/14.4 um. The steering pairs' gates swing between 0 and VGS (0.95 V) from two inverters per bit on
+VGS, not to VDD, which keeps the pairs saturated on the slow corner's beat. The pairs carry one
+0.3 um finger for every two units from bit 1 up, so that every bit's drain sits at the same voltage.
+With minimum pairs on every bit the 15 to 16 step was 0.2 to 0.3 of a step short, because a unit's
+current moves 1.3 % per 100 mV of drain voltage.
+
+The bench (``benches/pd_trim.sp``, ``python3 -m ilfq.pd_trim``) beats the tank against the tone, as
+the offset bench does, and takes VDN - VDP over two whole beats from 10 ns. Each run also prints the
+level at the operating point with the tone off, which is the steering alone. Over the beat the step is
+0.77 of that at tt (0.83 at slow, 0.67 at fast), because the switches see their drains during each
+pulse and take part of any current drawn from the outputs back. The figures below are from
+``records/pd_trim.txt``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Step
+     - Code 0
+     - Code 15
+     - Code 16
+     - Code 31
+     - Worst DNL
+   * - tt
+     - 1.277 mV
+     - -19.80 mV
+     - -0.68 mV
+     - +0.65 mV
+     - +19.80 mV
+     - 0.07
+   * - slow
+     - 1.358 mV
+     - -21.04 mV
+     - -0.73 mV
+     - +0.70 mV
+     - +21.04 mV
+     - 0.10
+   * - fast
+     - 1.124 mV
+     - -17.42 mV
+     - -0.60 mV
+     - +0.54 mV
+     - +17.42 mV
+     - 0.05
+
+Shifts are taken from the mid-point of codes 0 and 31. The DNL over all 32 codes on a nominal die is
+the transient's own scatter of about 0.03 mV a level. At the operating point it is under 0.005.
+
+Over 30 mismatch samples at tt the PD's untrimmed offset has a sigma of 2.86 mV (mean 0.36 mV, worst
+5.51 mV). The step is 1.274 mV with a sigma of 0.031 mV (1.214 to 1.347 mV). The samples' DNL comes
+from their operating points at code 0 and the single-bit codes, by superposition. The worst is -0.16
+at 15 to 16, and the same transition's mean plus 4 sigma is 0.26 of a step. Trimmed to its best code,
+no sample is left more than 0.64 mV off.
+
+From 27 C the shift at codes 0 and 31 grows by 0.57 mV at -20 C and shrinks by 1.02 mV at 85 C. With
+the tone off the DAC and the loads hold it within 0.12 mV of 25.8 mV over the same range, so this is
+the beat's share changing with temperature. At 1.14 and 1.26 V it moves by 0.64 mV (3.2 %), most of it
+with IPD, which the bias cell's mirror moves by 2.4 %.
+
+In the layout the steering pairs sit in six rows between the loads, just above the outputs' drain
+bars, with the MSB's pair split over two rows. VDP's pairs are on the left and VDN's on the right, as
+mirror images, and each output reaches its pairs on a short Metal2 spine. The rows alternate, so
+gate bars face gate bars and drain bars face drain bars. The unit row, the pin buffers and the
+reference sit above the PD, and the pairs' gates and the bits' drains come down to the rows on
+Metal4 and Metal3. The 37 units lie in one row with bit 0 in the middle and every other bit, and the
+reference diode, in pairs mirrored about it, with a dummy at each end. A first cut with the pairs
+beside the buffers ran VDP and VDN up to them side by side and put 21 fF on each output, which took
+the extracted pole down to 308 MHz. With the trim drawn, the PD's own sign-off run read
+pd_null_error +3.2 / +0.2 / +7.4 deg at tt / slow / fast.
+
+The trim adds 19 uA. On the bench of ``python3 -m ilfq.pd_sweep`` at tt, 11 GHz and 0.22 V, K_PD fell
+from 129.4 to 127.3 mV/rad, because the outputs sit 19 mV lower. The loop-ac bench's PD output pole
+fell from 347.5 to 341.8 MHz. The units' gate line charges from the 2 uA reference, so after power-up
+the shift settles in about 0.6 us. At code 16 the two sides' currents rise together, and lock_typ at
+tt read VTEST within 0.1 mV of its value before the trim, with the same drift of 0.17 degrees.
+
 Loop held the output at the injection's anti-phase point
 --------------------------------------------------------
 
@@ -481,13 +570,14 @@ doc/layout_ilfq_lpf.png and doc/layout_ilfq_ota.png (``make layout-png``).
      - Wiring
      - Floorplan and matching
    * - ilfq_pd
-     - 59.7 x 75.6 um (4513 um2)
-     - 152 fF
+     - 68.7 x 107.1 um (7358 um2)
+     - 441 fF
      - The two paths are mirror images about the replica, which sits on the axis between the
        switches. Its collector bar feeds both switch sources alike on Metal2. The switch gate MIMs
        and resistors and the loads are mirrored too. The loads, the gate resistors and the bias
        dividers lie under the MIMs whose bottom plates are on VSS, the loads under the 30 um bypass.
-       The MIMs take about 63 % of the area.
+       The offset trim's steering pairs sit between the loads just above the outputs, mirrored,
+       and its unit row, pin buffers and reference sit above the PD.
    * - ilfq_lpf
      - 24.1 x 10.6 um (257 um2)
      - 15 fF
@@ -514,8 +604,9 @@ capacitance only):
      - Wiring
      - Mostly
    * - VDP, VDN (PD outputs)
-     - 5.6 fF each
-     - 4.2 fF to the switches' common source, inside the interleaved fingers
+     - 10.2 fF each
+     - 4.2 fF to the switches' common source, inside the interleaved fingers, 2.2 fF to VSS, and
+       the rest to the trim's drains and gate lines (5.6 fF each before the trim)
    * - filter middle nodes, outputs
      - 4.0 fF, 3.7 fF each
      - to the neighbouring node and to VSS; the inputs carry 0.45 fF
@@ -530,8 +621,9 @@ capacitance only):
      - 8 fF to the tail and 7 fF to VDD
 
 The schematic estimated 3 fF on each PD output. The PD output pole is set by the 2.4 kohm loads
-against about 195 fF, most of it the OTA pair's gates, so the drawn wiring moves it by about one
-percent.
+against about 195 fF, most of it the OTA pair's gates. Before the trim the drawn wiring moved it by
+about one percent. On the loop-ac bench at tt the extracted PD's pole is now 329 MHz, against
+347 MHz before the trim and 342 MHz for the schematic with the trim.
 
 Each cell's own row on its extraction, fingers merged (the CI run on a clean clone, tt / slow /
 fast), against the schematic (``signoff sim CONFIG BENCH --schematic``):

@@ -47,12 +47,20 @@ def pd_null(corner, f_inj):
                   "--work", str(WORK / name)]
 
 
+def pd_trim(corner, *options, suffix=""):
+    name = f"pd_trim_{corner}{suffix}"
+    return name, [PYTHON, "-m", "ilfq.pd_trim", "--corner", corner, "--work", str(WORK / name), *options]
+
+
 SWEEPS = {
     "crossed_corners": lambda: [job for corner in ngspice.CROSSED for job in crossed(corner)],
     "pd_null_corners": lambda: [pd_null(corner, f_inj) for corner in ("slow", "fast") for f_inj in (2.5e9, 3.0e9)],
     "trim_mismatch": lambda: [lock(corner, 10.0, seed) for corner in ("slow", "fast") for seed in range(1, 6)],
     "lockrange_fast": lambda: [lockrange("fast", fout) for fout in (10.0, 11.0, 12.0)],
     "lock_between": lambda: [lock("tt", fout) for fout in (10.5, 11.5)],
+    # each job runs two benches at a time, so this one takes --jobs 1
+    "pd_trim": lambda: [pd_trim("tt", "--codes", "all", "--drift"), pd_trim("slow", "--codes", "all"),
+                        pd_trim("fast", "--codes", "all"), pd_trim("tt", "--samples", "30", suffix="_mismatch")],
 }
 
 

@@ -453,6 +453,7 @@ def pd_devices(dev):
     for name, side in PD_CAPS.items():
         dev.want(name, "cmim", w=f"{side}u", l=f"{side}u")
     dev.want("ptap", "ptap1", w="1u", l="1u")
+    trim_devices(dev)
 
 
 def resistor(cell, dev, name, x, y, across=False):
@@ -653,7 +654,340 @@ def pd(dev):
     for side, net in (("p", "outp"), ("n", "outn")):
         pin(top, net, "topmetal1", *paths[side][1]["tm1"])
     pin(top, "inj", "topmetal1", *cin["tm1"])
+
+    trim(top, dev)
     return top, []
+
+
+# ---------------------------------------------------------------- PD offset trim
+# The steering pairs sit between the loads, just above the outputs' drain bars, so that VDP and VDN
+# gain only a few um of wire. The pin buffers, the unit row and the unit current's reference sit above
+# the PD. From there the pairs' gates come down on Metal4 and the bits' drains T0..T4 on Metal3, both
+# static or nearly so. IPD comes up on Metal3, VGS and VDD up the left on Metal3, and VSS on Metal5
+# off the loads' bypass cap
+TRIM_Y = 49.5
+TRIM_IPD_X = 13.5
+TRIM_VGS_X = -26.5
+TRIM_VDD_X = -25.5
+TRIM_VSS_X = -4.0
+TRIM_REF_X = 15.4
+TRIM_PMOS_X = 22.0
+TRIM_BUFFER_X = -24.5
+# steering pairs in rows from the bottom, the MSB's split in two; each row's bits and fingers
+TRIM_ROWS = ((4, 4), (4, 4), (3, 4), (2, 2), (1, 1), (0, 1))
+TRIM_ROW_Y = 8.45
+TRIM_SPINE_X = 4.0
+# Metal4 gate lines of the VDP pairs (left, -) and VDN pairs (right, +), Metal3 drain lines in the middle
+TRIM_GATE_X = tuple(1.46 + 0.46 * bit for bit in range(5))
+TRIM_T_X = tuple(-1.0 + 0.5 * bit for bit in range(5))
+TRIM_T_UP_X = tuple(1.8 + 0.5 * bit for bit in range(5))
+TRIM_BITS = (0, 1, 2, 3, 4)
+# unit row, from the centre outwards (mirrored, with bit 0 in the middle): R the reference diode's
+# units, 4 to 1 the bits'
+TRIM_HALF = "4343R4243R41434R24"
+UNIT_PITCH = 0.96
+
+
+def trim_devices(dev):
+    dev.want("tr_unit", "nmos", w="0.6u", l="14.4u", ng="1")
+    for ng in sorted({ng for _, ng in TRIM_ROWS} | {1}):
+        dev.want(f"tr_sw{ng}", "nmos", w=f"{0.3 * ng:.1f}u", l="0.13u", ng=str(ng))
+    dev.want("tr_invp", "pmos", w="0.3u", l="0.13u", ng="1")
+    dev.want("tr_stack", "nmos", w="6.3u", l="0.5u", ng="3")
+    dev.want("tr_top", "nmos", w="2.1u", l="0.8u", ng="1")
+    dev.want("tr_pa", "pmos", w="6u", l="4u", ng="3")
+    dev.want("tr_pb", "pmos", w="2u", l="4u", ng="1")
+    dev.want("tr_ntap", "ntap1", w="1u", l="1u")
+
+
+def strips_of(at, device):
+    """A placed device's source and drain strips (Metal1), left to right."""
+    return sorted((at.box(b) for b in shapes(device, "metal1")), key=lambda b: b[0])
+
+
+def fingers_of(at, device):
+    return sorted((at.box(b) for b in shapes(device, "gatpoly")), key=lambda b: b[0])
+
+
+def gate_bar(top, fingers, y0, y1):
+    """A poly bar across the fingers' ends from y0 to y1 (0.32 um), a contact on each finger and a
+    Metal1 bar over the contacts; returns the Metal1 bar."""
+    xs = [(f[0] + f[2]) / 2 for f in fingers]
+    rect(top, "gatpoly", min(fingers[0][0], xs[0] - 0.18), y0, max(fingers[-1][2], xs[-1] + 0.18), y1)
+    yc = (y0 + y1) / 2
+    for xc in xs:
+        poly_contact(top, xc, yc)
+    return rect(top, "metal1", xs[0] - 0.13, yc - 0.13, xs[-1] + 0.13, yc + 0.13)
+
+
+def trim_pairs(top, dev):
+    """The steering pairs, mirrored about the axis: VDP's on the left, VDN's on the right, one bit a
+    row with its source bar across. Rows alternate, so gate bars face gate bars and drain bars face
+    drain bars, which keeps the static gates' wiring off the outputs. Returns each row's bit, the
+    bottom of its active and the y of its gate bar."""
+    rows = []
+    ya = TRIM_ROW_Y
+    for r, (bit, ng) in enumerate(TRIM_ROWS):
+        sw = dev[f"tr_sw{ng}"]
+        up = r % 2 == 1
+        # an "up" row has its gate bar below and its drains above
+        if up:
+            halves = {-1: place(top, sw, -0.3, ya, rotation=math.pi, x_reflection=True),
+                      1: place(top, sw, 0.3, ya)}
+        else:
+            halves = {-1: place(top, sw, -0.3, ya + 0.3, rotation=math.pi),
+                      1: place(top, sw, 0.3, ya + 0.3, x_reflection=True)}
+        d_bar = (ya + 1.0, ya + 1.3) if up else (ya - 0.7, ya - 0.4)
+        g_bar = (ya - 0.5, ya - 0.18) if up else (ya + 0.48, ya + 0.8)
+        s_pad = (ya, ya + 0.48) if up else (ya - 0.18, ya + 0.3)
+        s_strips = []
+        for s, at in halves.items():
+            strips, fingers = strips_of(at, sw), fingers_of(at, sw)
+            # sources on Via1 into the S bar; the strip nearest the axis is a source on both sides
+            sources = strips[::2] if s > 0 else strips[::-1][::2]
+            drains = [d for d in strips if d not in sources]
+            for src in sources:
+                xc = (src[0] + src[2]) / 2
+                rect(top, "metal1", xc - 0.105, s_pad[0], xc + 0.105, s_pad[1])
+                via1_on(top, xc, ya + 0.15)
+            s_strips += sources
+            # drains to a bar, out to the spine
+            for d in drains:
+                rect(top, "metal1", d[0], min(d[1], d_bar[0]), d[2], max(d[3], d_bar[1]))
+            xe = s * (TRIM_SPINE_X + 0.15)
+            rect(top, "metal1", min(xe, drains[0][0]), d_bar[0], max(xe, drains[-1][2]), d_bar[1])
+            via1_on(top, s * TRIM_SPINE_X, sum(d_bar) / 2, along="x")
+            # gate bar out to its line
+            bar = gate_bar(top, fingers, *g_bar)
+            xg = s * TRIM_GATE_X[bit]
+            rect(top, "metal1", min(bar[0], xg - 0.15), bar[1], max(bar[2], xg + 0.15), bar[3])
+            yg = (bar[1] + bar[3]) / 2
+            stack(top, xg - 0.15, yg - 0.15, xg + 0.15, yg + 0.15, "metal1", "metal4")
+            for layer in ("metal2", "metal3"):
+                rect(top, layer, xg - 0.15, yg - (0.35 if up else 0.15), xg + 0.15, yg + (0.15 if up else 0.35))
+        xt = TRIM_T_X[bit]
+        x0 = min(min(b[0] for b in s_strips), xt - 0.15)
+        x1 = max(max(b[2] for b in s_strips), xt + 0.15)
+        rect(top, "metal2", x0, ya, x1, ya + 0.3)
+        stack(top, xt - 0.15, ya, xt + 0.15, ya + 0.3, "metal2", "metal3")
+        rows.append((bit, ya, yg))
+        ya += 1.7 if up else 1.9
+
+    # spines from the PD's drain bars, and a substrate tie under the rows onto VSS
+    top_bar = rows[-1][1] + (1.15 if len(rows) % 2 == 0 else -0.55)
+    for s in (-1, 1):
+        rect(top, "metal1", s * 3.85, 5.72, s * 4.4, 6.33)
+        via1_on(top, s * TRIM_SPINE_X, 6.02, along="x")
+        rect(top, "metal2", s * TRIM_SPINE_X - 0.1, 5.87, s * TRIM_SPINE_X + 0.1, top_bar)
+    place(top, dev["ptap"], -0.5, 6.6)
+    stack(top, -0.4, 6.7, 0.4, 7.5, "metal1", "metal5")
+    rect(top, "metal5", -0.4, 6.7, 0.4, 13.6)
+    return rows
+
+
+def trim_buffer(top, dev, x, bit, y0):
+    """Pin buffers of one bit from x: A inverts the pin (L), B restores it (H). Returns the slice's
+    right edge and the x of L and H on their output vias."""
+    outs = {}
+    for name, xi in (("a", x), ("b", x + 1.6)):
+        yn, yp = y0 + 3.6, y0 + 4.9
+        n_at = place(top, dev["tr_sw1"], xi, yn)
+        p_at = place(top, dev["tr_invp"], xi, yp)
+        ns, ps = strips_of(n_at, dev["tr_sw1"]), strips_of(p_at, dev["tr_invp"])
+        finger = fingers_of(n_at, dev["tr_sw1"])[0]
+        rect(top, "gatpoly", finger[0], finger[3], finger[2], yp - 0.18)
+        mid = y0 + 4.25
+        rect(top, "gatpoly", xi - 0.05, mid - 0.15, finger[2], mid + 0.15)
+        poly_contact(top, xi + 0.1, mid)
+        rect(top, "metal1", xi - 0.06, mid - 0.16, xi + 0.26, mid + 0.16)
+        # output, sources to VSS below and VGS above
+        rect(top, "metal1", ns[1][0], ns[1][1], ns[1][2], ps[1][3])
+        rect(top, "metal1", ns[0][0], y0 + 3.0, ns[0][2], ns[0][1])
+        rect(top, "metal1", ps[0][0], ps[0][3], ps[0][2], y0 + 5.8)
+        xo = (ns[1][0] + ns[1][2]) / 2
+        via1_on(top, xo, y0 + 3.75)
+        via1_on(top, xi + 0.1, mid, along="x")
+        outs[name] = (xi, xo)
+    # A's output on to B's input, and the pin on a Metal2 stub above A's input
+    xo_a = outs["a"][1]
+    rect(top, "metal2", xo_a - 0.1, y0 + 3.75, xo_a + 0.1, y0 + 4.35)
+    rect(top, "metal2", xo_a - 0.1, y0 + 4.15, outs["b"][0] + 0.1, y0 + 4.35)
+    xa_in = outs["a"][0] + 0.1
+    rect(top, "metal2", xa_in - 0.105, y0 + 4.25, xa_in + 0.105, y0 + 6.3)
+    pin(top, f"o{bit}", "metal2", xa_in - 0.105, y0 + 6.3, xa_in + 0.105, y0 + 6.9)
+    return outs["b"][0] + 0.81, outs["a"][1], outs["b"][1]
+
+
+def trim_units(top, dev, y0):
+    """The unit row (rotated, drains down) with its drain buses below; returns the buses' y centres,
+    the row's x extent and its VSS bar."""
+    unit = dev["tr_unit"]
+    order = TRIM_HALF[::-1] + "0" + TRIM_HALF
+    n = len(order)
+    x0 = -((n - 1) * UNIT_PITCH + 0.6) / 2
+    ya = y0 + 26.88
+    buses = {net: y0 + 8.15 + 0.6 * k for k, net in enumerate(["0", "1", "2", "3", "4", "R"])}
+    xs = [x0 + UNIT_PITCH * i for i in range(n)]
+    for x, net in zip(xs, order):
+        at = place(top, unit, x, ya, rotation=-math.pi / 2)
+        d = min((at.box(b) for b in shapes(unit, "metal1")), key=lambda b: b[1])
+        xc = (d[0] + d[2]) / 2
+        rect(top, "metal1", xc - 0.1, buses[net], xc + 0.1, d[3])
+        via1_on(top, xc, buses[net])
+
+    # gate contacts at both ends, on poly run out past the end units, down to the R bus
+    ends = []
+    for side, xe in ((-1, xs[0] - 0.18), (1, xs[-1] + 0.78)):
+        x_out = xe + side * 0.5
+        rect(top, "gatpoly", min(xe, x_out), ya - 14.74, max(xe, x_out), ya - 0.34)
+        xc = (xe + x_out) / 2
+        for k in range(int((14.74 - 0.34 - 0.3) / 0.34) + 1):
+            poly_contact(top, xc, ya - 14.59 + 0.34 * k)
+        rect(top, "metal1", xc - 0.13, buses["R"], xc + 0.13, ya - 14.59 + 0.34 * k + 0.13)
+        via1_on(top, xc, buses["R"])
+        # dummy past the contacts, its gate, source and drain on VSS
+        xd = xe + side * (0.5 + 0.2 + 0.18) + (0 if side > 0 else -0.6)
+        place(top, unit, xd, ya, rotation=-math.pi / 2)
+        rect(top, "metal1", xd, ya - 15.01, xd + 0.2, ya - 0.07)
+        xg = xd - 0.18 if side < 0 else xd + 0.78
+        xg_out = xg + side * 0.5
+        rect(top, "gatpoly", min(xg, xg_out), ya - 14.74, max(xg, xg_out), ya - 0.34)
+        xgc = (xg + xg_out) / 2
+        for k in range(3):
+            poly_contact(top, xgc, ya - 0.6 - 0.34 * k)
+        rect(top, "metal1", xgc - 0.13, ya - 1.4, xgc + 0.13, ya)
+        ends.append(min(xgc - 0.13, xd) if side < 0 else max(xgc + 0.13, xd + 0.6))
+
+    vss = rect(top, "metal1", ends[0], ya - 0.23, ends[1], ya + 0.8)
+    for xt in (-15.5, -0.5, 14.5):
+        place(top, dev["ptap"], xt, ya + 0.5)
+    for net, y in buses.items():
+        rect(top, "metal2", ends[0], y - 0.15, ends[1], y + 0.15)
+    return buses, ends, vss
+
+
+def trim(top, dev):
+    y0 = TRIM_Y
+    rows = trim_pairs(top, dev)
+
+    # pin buffers in a row, in an n-well with its ties, with VSS, VGS and VDD bars
+    x = TRIM_BUFFER_X
+    outputs = {}
+    for bit in TRIM_BITS:
+        right, x_l, x_h = trim_buffer(top, dev, x, bit, y0)
+        outputs[bit] = {"l": x_l, "h": x_h}
+        x = right + 1.2
+    row = (TRIM_BUFFER_X, x - 1.2)
+    rect(top, "metal1", row[0] - 2.0, y0 + 3.0, TRIM_REF_X + 0.5, y0 + 3.3)
+    rect(top, "metal1", TRIM_VGS_X - 0.25, y0 + 5.5, row[1], y0 + 5.8)
+    rect(top, "metal1", TRIM_VDD_X - 0.25, y0 + 6.3, TRIM_PMOS_X + 0.5, y0 + 6.6)
+    rect(top, "nwell", row[0] - 0.5, y0 + 4.59, row[1] + 0.5, y0 + 7.3)
+    for xt in (row[0] + 1.0, (row[0] + row[1]) / 2, row[1] - 2.0):
+        place(top, dev["tr_ntap"], xt, y0 + 6.0)
+    for xt in (row[0] - 2.0, row[1] + 1.0):
+        place(top, dev["ptap"], xt, y0 + 2.6)
+        rect(top, "metal1", xt + 0.08, y0 + 2.6, xt + 0.92, y0 + 3.3)
+
+    # gate lines: each buffer output down on Metal2 to its own level, across on Metal4 to its line,
+    # and down between the loads to its pair. The VDP pairs' lines turn below the VDN pairs', and the
+    # lines nearer the axis turn lower on each side, so no turn crosses a line
+    order = [("h", bit) for bit in reversed(TRIM_BITS)] + [("l", bit) for bit in TRIM_BITS]
+    lowest = {bit: min(yg for b, _, yg in rows if b == bit) for bit in TRIM_BITS}
+    source = {bit: min(ya for b, ya, _ in rows if b == bit) for bit in TRIM_BITS}
+    for level, (net, bit) in enumerate(order):
+        yj = 47.45 + 0.5 * level
+        xo = outputs[bit][net]
+        xg = (-1 if net == "h" else 1) * TRIM_GATE_X[bit]
+        rect(top, "metal2", xo - 0.1, yj, xo + 0.1, y0 + 3.75)
+        stack(top, xo - 0.15, yj - 0.15, xo + 0.15, yj + 0.15, "metal2", "metal4")
+        rect(top, "metal3", xo - 0.2, yj - 0.2, xo + 0.2, yj + 0.2)
+        rect(top, "metal4", min(xo, xg) - 0.1, yj - 0.1, max(xo, xg) + 0.1, yj + 0.1)
+        rect(top, "metal4", xg - 0.1, lowest[bit] - 0.15, xg + 0.1, yj + 0.1)
+
+    # the unit row and its buses. The drain lines come down from the buses and step in to the middle
+    # below the VR island, bit 0's highest, so that no step crosses a line
+    buses, ends, vss = trim_units(top, dev, y0)
+    for bit in TRIM_BITS:
+        xt, xu = TRIM_T_X[bit], TRIM_T_UP_X[bit]
+        yb = buses[str(bit)]
+        yj = 43.4 - 0.5 * bit
+        rect(top, "metal3", xt - 0.1, source[bit], xt + 0.1, yj + 0.1)
+        rect(top, "metal3", xt - 0.1, yj - 0.1, xu + 0.1, yj + 0.1)
+        rect(top, "metal3", xu - 0.1, yj - 0.1, xu + 0.1, yb + 0.15)
+        stack(top, xu - 0.15, yb - 0.15, xu + 0.15, yb + 0.15, "metal2", "metal3")
+
+    trim_reference(top, dev, y0, buses["R"])
+
+    # VGS off the gate bias divider's island, VDD off its bar, VSS off the loads' bypass cap
+    rect(top, "metal3", TRIM_VGS_X - 0.25, 45.9, -21.0, 46.2)
+    rect(top, "metal3", TRIM_VGS_X - 0.25, 45.9, TRIM_VGS_X + 0.25, y0 + 5.8)
+    stack(top, TRIM_VGS_X - 0.25, y0 + 5.5, TRIM_VGS_X + 0.25, y0 + 5.8, "metal1", "metal3")
+    stack(top, -6.5, 45.71, -6.0, 46.17, "metal1", "metal3")
+    rect(top, "metal3", TRIM_VDD_X - 0.25, 46.45, -6.0, 46.95)
+    rect(top, "metal3", -6.5, 45.71, -6.0, 46.95)
+    rect(top, "metal3", TRIM_VDD_X - 0.25, 46.45, TRIM_VDD_X + 0.25, y0 + 6.6)
+    stack(top, TRIM_VDD_X - 0.25, y0 + 6.3, TRIM_VDD_X + 0.25, y0 + 6.6, "metal1", "metal3")
+    rect(top, "metal5", TRIM_VSS_X - 0.5, 44.0, TRIM_VSS_X + 0.5, vss[3])
+    for yv in ((y0 + 3.0, y0 + 3.3), (vss[1], vss[3])):
+        stack(top, TRIM_VSS_X - 0.5, yv[0], TRIM_VSS_X + 0.5, yv[1], "metal1", "metal5")
+
+
+def trim_reference(top, dev, y0, bus_r):
+    """The stack of xmd's device on IPD, and the pMOS pair that sets the unit current."""
+    xs, ys = TRIM_REF_X, y0 + 0.8
+    st = place(top, dev["tr_stack"], xs, ys)
+    tp = place(top, dev["tr_top"], xs + 2.94 + 0.6, ys)
+    st_strips, tp_strips = strips_of(st, dev["tr_stack"]), strips_of(tp, dev["tr_top"])
+    fingers = fingers_of(st, dev["tr_stack"]) + fingers_of(tp, dev["tr_top"])
+    bar = gate_bar(top, fingers, ys - 0.5, ys - 0.18)
+    # r1 across to the top device, the stack's source up to the VSS bar
+    yr = ys + 1.05
+    rect(top, "metal1", st_strips[-1][0], yr - 0.15, tp_strips[0][2], yr + 0.15)
+    rect(top, "metal1", st_strips[0][0], st_strips[0][3], st_strips[0][2], y0 + 3.3)
+    # IPD from the PD's mirror on Metal3, onto the gate bar
+    rect(top, "metal1", 7.25, -9.6, TRIM_IPD_X + 0.25, -9.21)
+    stack(top, TRIM_IPD_X - 0.25, -9.6, TRIM_IPD_X + 0.25, -9.21, "metal1", "metal3")
+    rect(top, "metal3", TRIM_IPD_X - 0.25, -9.6, TRIM_IPD_X + 0.25, bar[3])
+    rect(top, "metal3", TRIM_IPD_X - 0.25, ys - 0.7, xs + 1.0, bar[3])
+    stack(top, xs + 0.5, ys - 0.7, xs + 1.0, bar[3], "metal1", "metal3")
+    # substrate tie beside the stack
+    place(top, dev["ptap"], xs - 1.4, ys + 0.5)
+    rect(top, "metal1", xs - 1.32, ys + 0.5, xs - 0.48, y0 + 3.3)
+
+    # pMOS: xpa (three fingers) at the bottom, xpb above it; sources on VDD, gates and xpa's drains on RA
+    xp = TRIM_PMOS_X
+    pa = place(top, dev["tr_pa"], xp, ys)
+    pb = place(top, dev["tr_pb"], xp, y0 + 4.4)
+    pa_strips, pb_strips = strips_of(pa, dev["tr_pa"]), strips_of(pb, dev["tr_pb"])
+    pa_bar = gate_bar(top, fingers_of(pa, dev["tr_pa"]), ys + 2.18, ys + 2.5)
+    pb_bar = gate_bar(top, fingers_of(pb, dev["tr_pb"]), y0 + 6.58, y0 + 6.9)
+    rect(top, "nwell", xp - 0.5, ys - 0.5, xp + 14.5, y0 + 7.4)
+    place(top, dev["tr_ntap"], xp + 8.0, y0 + 4.6)
+    # VDD: xpa's sources down to a bar under it, up the right edge, and across under xpb to its source,
+    # which the buffers' VDD bar reaches
+    for s in pa_strips[0::2]:
+        rect(top, "metal1", s[0], y0 + 0.2, s[2], s[1])
+    rect(top, "metal1", pa_strips[0][0], y0 + 0.2, xp + 14.2, y0 + 0.5)
+    rect(top, "metal1", xp + 13.9, y0 + 0.2, xp + 14.2, y0 + 5.6)
+    rect(top, "metal1", xp + 8.0, y0 + 4.6, xp + 14.2, y0 + 5.6)
+    rect(top, "metal1", pb_strips[0][0], y0 + 3.6, xp + 14.2, y0 + 3.9)
+    rect(top, "metal1", pb_strips[0][0], y0 + 3.6, pb_strips[0][2], y0 + 6.6)
+    # RA on Metal2: the top device's drain, xpa's drains, and up beside xpb to both gate bars
+    ra = y0 + 1.8
+    for d in pa_strips[1::2] + [tp_strips[-1]]:
+        via1_on(top, (d[0] + d[2]) / 2, ra)
+    rect(top, "metal2", tp_strips[-1][0] - 0.1, ra - 0.15, pa_strips[-1][2] + 0.1, ra + 0.15)
+    xr = pb_strips[-1][2] + 0.7
+    rect(top, "metal2", xr - 0.1, ra - 0.15, xr + 0.1, (pb_bar[1] + pb_bar[3]) / 2)
+    for gbar in (pa_bar, pb_bar):
+        rect(top, "metal1", gbar[0], gbar[1], max(gbar[2], xr + 0.25), gbar[3])
+        via1_on(top, xr, (gbar[1] + gbar[3]) / 2, along="x")
+    # NU: xpb's drain up to the R bus
+    d = pb_strips[-1]
+    xn = (d[0] + d[2]) / 2
+    via1_on(top, xn, (d[1] + d[3]) / 2)
+    rect(top, "metal2", xn - 0.1, (d[1] + d[3]) / 2, xn + 0.1, bus_r + 0.15)
+    rect(top, "metal2", 19.0, bus_r - 0.15, xn + 0.1, bus_r + 0.15)
 
 
 DRAW = {

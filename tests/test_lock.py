@@ -20,7 +20,7 @@ TEMPLATE = """* a title that must go
 .param code={code_11g0}
 .param tstop={320/finj}
 .param vstart={vdd/2}
-xdut vdd 0 inj ibias outp outn b3 b2 b1 b0 vtest ilfq
+xdut vdd 0 inj ibias outp outn b3 b2 b1 b0 o4 o3 o2 o1 o0 vtest ilfq
 .ic v(xdut.vctrl)={vstart}
 .tran 1p {tstop} 0 2p
 .control

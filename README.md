@@ -91,6 +91,7 @@ no pull-in at any corner. The other records are:
 - the PD and OTA offset on the extracted cells;
 - trim under mismatch at slow and fast (every sample locks);
 - the PD null at slow and fast;
+- the PD's offset trim at tt, slow and fast, over temperature and supply, and under mismatch;
 - trim and lock between the band centres;
 - the lock range at fast;
 - the crossed corners.
@@ -119,7 +120,7 @@ Other targets, none of them part of CI:
 |---|---|---|
 | `make budget` | the pull-in budget from block runs at tt, slow and fast, at 10 and 12 GHz | `records/budget.txt` |
 | `make pull-in` | the whole circuit from 4 % above and below 4 f_inj at every corner and band, and at tt with the PD outputs crossed | `records/pull_in.txt` |
-| `make sweeps` | trim under mismatch at slow and fast, lockrange at fast, lock at 10.5 and 11.5 GHz, PD null at slow and fast at 2.5 and 3.0 GHz | `records/*.txt` |
+| `make sweeps` | trim under mismatch at slow and fast, lockrange at fast, lock at 10.5 and 11.5 GHz, PD null at slow and fast at 2.5 and 3.0 GHz, the PD's offset trim | `records/*.txt` |
 | `make gds` | the drawn PD, filter and OTA into `build/gds/` (the sign-off builds them too) | |
 | `make extract` | their netlists into `build/extracted/`, through `signoff extract` | |
 | `make offset-extracted` | the PD and OTA offset from 30 mismatch samples on the extracted cells, at tt | `records/offset_extracted.txt` |
@@ -142,6 +143,7 @@ Each record begins with the command that made it.
 | IBIAS | input | 100 uA reference current |
 | OUTP, OUTN | output | 10 to 12 GHz differential LO |
 | B3..B0 | input | band code, static CMOS levels, B3 is the MSB; each code step adds capacitance |
+| O4..O0 | input | PD offset trim, static CMOS levels, O4 is the MSB; each code step raises VDN - VDP by about 1.3 mV, and code 16 is the middle |
 | VTEST | output | VCTRL through 5 kohm, read by the tester |
 
 ## Trim
