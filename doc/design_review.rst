@@ -4,7 +4,8 @@ Design review
 The plan was checked before design work by reading and arithmetic. The table keeps each fault found,
 with its failing case, severity, the fix, and the test or run that covers it. DR1 to DR8 come from the
 first review, R2-1 to R2-3 from a second one, R3-1 to R3-5 from the review of the revised plan, and
-RV1 to RV9 from the review of the first cut's measured figures. "Covered" means the named run exists
+RV1 to RV9 from the review of the first cut's measured figures, R4-1 to R4-5 from the review of the
+rest-point revision, and C1 to C8 from the review of the drawn-core design. "Covered" means the named run exists
 and was run. Each status says where the covering work is still to come. Every figure is schematic
 simulation unless it says that it comes from the extracted PD, filter and OTA; "lock bench" means ``python3 -m ilfq.lock --corner C --fout-ghz F`` run by hand on the
 present cells, and "CI" the sign-off run on a clean clone.
@@ -259,3 +260,88 @@ present cells, and "CI" the sign-off run on a clean clone.
        thermal node and in the replica (design notes), so every closed-loop run starts at power-up.
        One run of the pull-in record still stopped in the replica's model at 99 ns (tt, 12 GHz, PD
        outputs crossed, from +4 %). Open for that case.
+   * - R4-1
+     - serious
+     - The pull-in condition took K at the 4 % beat, but a part whose rest sits 4 sigma off starts
+       further out, where the sampling lag makes K negative, and runs away.
+     - Judge pull-in at every beat between lock and the start, from the rest with its error.
+     - Covered on the model: ``make design-point`` (records/design_point.txt) integrates the state
+       equations from the trimmed rest at 0 and +-4 sigma of rest error, 4 % above and below, at tt,
+       slow and fast, 10 and 12 GHz. On the present cells 2 to 3 of 6 starts fail at every point. At
+       the chosen point (PD pole 2 GHz, R_Z 45 / 35 ohm, C_L 60 pF) all 6 lock. Transistors: see C1.
+   * - R4-2
+     - serious
+     - The time T = df^2 / (f_I K) leaves out the OTA's leak, which stalls the loop near the edge.
+     - Budget the time from the model with the leak.
+     - Covered on the model (records/design_point.txt): the chosen point pulls in within 83 to 97 ns
+       with a leak of 112 to 128 ns, where the same loop with C_L at 30 pF lags too much to lock at all.
+       Not yet confirmed on transistors of that design.
+   * - R4-3
+     - serious
+     - K_P had no ceiling; a tail set for VSG = VDD/2 makes fast the strongest corner.
+     - K_P at most 180 MHz at every corner and band; f_L carries K at fast; R_Z may step with B3.
+     - Covered on the model: the chosen point has K_P of 112 to 155 MHz with R_Z stepping with B3, and
+       margins of 57 to 61 degrees in lock and 48 to 51 free. An OTA with that tail was drawn (gm
+       2.4 / 5.4 / 8.3 mS at slow / tt / fast): on the model slow then pulls in within 178 to 300 ns
+       and fast, 12 GHz needs 209 to 294 MHz of K_P, so it was not taken (design notes). Open on
+       transistors.
+   * - R4-4
+     - serious
+     - At Kvco of 6.9 GHz/V, 10 mV of tone ripple on VCTRL is a -38.8 dBc FM sideband.
+     - Ripple at most 2 f_inj 10^(-2.5) / Kvco at VCTRL; the filter's job is that ripple.
+     - Open. The model prints its ripple term with the spur; the lock runs do not print VCTRL's ripple
+       at f_inj yet, and the filter has not been redesigned.
+   * - R4-5
+     - serious
+     - The PD's offset scales with V_pk, so V_e at 2 mV is out of reach by sizing.
+     - A 5-bit offset trim on the PD's loads, set by the tester from VTEST at the rest.
+     - Built in ilfq_pd and drawn (DRC and LVS clean, ilfq_pd's sign-off): 1.28, 1.36 and 1.12 mV a
+       step at tt, slow and fast, code 0 to 31 spans -19.8 to +19.8 mV at tt, worst DNL 0.26 of a step
+       at 4 sigma over 30 samples, which trim to within 0.64 mV (``make sweeps``, records/pd_trim.txt,
+       schematic). The tester's step is in ilfq/trim.py with tests (tests/test_trim.py). Not yet run
+       by the lock bench, and V_e after trim with the OTA and its drift over temperature and supply is
+       not recorded (signoff/pending).
+   * - C1
+     - serious
+     - The pull-in record started VCTRL 4 % off with the rest near lock, so the OTA's leak did the
+       work, and the crossed PD locked too.
+     - A record from the loop's own rest, with the crossed PD and a tone drop.
+     - XXX_C1
+   * - C2
+     - serious
+     - Kvco at the lock point is 41 to 58 %/V, so each mV at the PD output moves the rest by 0.45 %.
+     - X = Kvco A of 3 to 6 /V with V_e at 2 mV after trim.
+     - Measured on the model's loops (records/design_point.txt): X is 3.8 to 6.3 /V over the
+       corners and bands, so 2 mV of V_e moves the rest by 0.8 to 1.3 %. The trim is built (R4-5).
+   * - C3
+     - serious
+     - The phase margin in lock is about 30 degrees at slow, 12 GHz.
+     - PD pole and integral zero as the margin's levers.
+     - Covered on the model (design point): 57 to 61 degrees at the chosen point. ftl_stability is
+       still missed on the present cells (signoff/pending).
+   * - C4
+     - serious
+     - Neither circuit fault can fail the row it is aimed at.
+     - Aim each fault at a row whose figure depends on the faulted part.
+     - Open. Both stay listed misses (signoff/pending).
+   * - C5
+     - minor
+     - Records named a helper's machine paths.
+     - Paths relative to the project.
+     - Done: every record names paths relative to the project.
+   * - C6
+     - serious
+     - The lockrange bench stopped at its centre check because the varactor gate bias creeps.
+     - Find the cause and mend it in the circuit.
+     - Cause found (the varactor gates' common mode settles through their bias network, about 17 ns),
+       not mended. Open.
+   * - C7
+     - serious
+     - The loop filter's poles sit at 37 to 50 GHz, so it removes nothing the loop sees.
+     - Give the filter the ripple at f_inj (R4-4).
+     - Open.
+   * - C8
+     - serious
+     - The lock bench ran 5.0 to 9.4 CPU-minutes a point and CI 101 to 127 CPU-minutes.
+     - Within 6 a point and 100 in all.
+     - XXX_C8

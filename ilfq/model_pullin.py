@@ -1,4 +1,4 @@
-"""The model's pull-in from the starts of the transistor pull-in record, side by side with it."""
+"""The model's pull-in from the rests of the transistor pull-in record, side by side with it."""
 
 import argparse
 import os
@@ -12,8 +12,6 @@ from ilfq import decks, model, model_bench, ngspice, pullin, sweeps
 ROOT = ngspice.ROOT
 RECORD = ROOT / "records" / "pull_in.txt"
 HORIZON = 210e-9
-LINE = re.compile(r"^(?P<corner>\w+)\s+(?P<fout>[\d.]+) GHz(?P<crossed> pd_outputs_crossed)?\s+(?P<side>[+-]4) %\s+"
-                  r"code\s+(?P<code>\d+)\s+VCTRL (?P<vctrl>[\d.]+) V\s+(?P<rest>.*)$")
 
 
 class RecordError(ValueError):
@@ -21,64 +19,94 @@ class RecordError(ValueError):
 
 
 def starts(text):
-    """The starts of a transistor pull-in record: dicts of corner, fout, crossed, side, code, VCTRL and
-    what the transistors did (seconds to lock, 'not locked', or 'failed')."""
-    found = []
-    for line in text.splitlines():
-        matched = LINE.match(line)
-        if not matched:
-            continue
-        rest = matched["rest"]
-        locked = re.search(r"locked at\s+([\d.]+) ns", rest)
-        if locked:
-            result = float(locked[1]) * 1e-9
-        elif "not locked" in rest:
-            result = "not locked"
-        elif "failed" in rest:
-            result = "failed"
-        else:
-            raise RecordError(f"cannot read the result of: {line}")
-        found.append({"corner": matched["corner"], "fout": float(matched["fout"]), "crossed": bool(matched["crossed"]),
-                      "side": int(matched["side"]), "code": int(matched["code"]), "vctrl": float(matched["vctrl"]),
-                      "transistors": result})
+    """The pull-in starts of a transistor record from the rest (pullin.read_record's entries, re-lock
+    runs left out)."""
+    try:
+        found = [entry for entry in pullin.read_record(text) if entry["side"] != "re-lock"]
+    except model_bench.measure.MeasureError as error:
+        raise RecordError(str(error)) from None
     if not found:
         raise RecordError("no start lines in the record")
     return found
 
 
+def model_start(loop, start):
+    """The model's offset that rests it at the record's rest VCTRL, and its tone: the record's tone
+    against its rest frequency, applied to the model's own frequency at that VCTRL."""
+    v_os = model.offset_for_rest(loop, start["vctrl"])
+    if v_os is None:
+        raise model.ModelError(f"no offset rests the model at {start['vctrl']:.4f} V")
+    f_ref = float(model.free_running(loop, start["vctrl"])) * 4 * start["f_inj"] / start["f_rest"]
+    return v_os, f_ref
+
+
 def point(group, work):
     """The model's lock times for the starts of one corner, band, code and wiring."""
     first = group[0]
-    label = f"{first['corner']}_{first['fout']:g}ghz_code{first['code']}" + ("_crossed" if first["crossed"] else "")
+    crossed = first["wiring"] != "built"
+    label = f"{first['corner']}_{first['fout_ghz']:g}ghz_code{first['code']}" + ("_crossed" if crossed else "")
     folder = Path(work) / label
     folder.mkdir(parents=True, exist_ok=True)
-    cells = pullin.patched_cells(pullin.CROSSED, folder) if first["crossed"] else ROOT / "cells"
-    setup = decks.standalone(first["corner"], first["fout"], folder, "model_pullin", cells=cells)
+    cells = pullin.patched_cells(pullin.CROSSED, folder) if crossed else ROOT / "cells"
+    setup = decks.standalone(first["corner"], first["fout_ghz"], folder, "model_pullin", cells=cells)
     log = decks.logger(folder / "model.log")
     temperature = ngspice.CORNERS[first["corner"]]["temp"] + model_bench.KELVIN
     loop, _ = model_bench.block_runs(setup, log, temperature, code=first["code"])
-    times = model.pull_in_from(loop, [start["vctrl"] for start in group], HORIZON)
-    return [(start, seconds) for start, seconds in zip(group, times)]
+    results = []
+    for start in group:
+        if start["failed"]:
+            results.append((start, None, "no start"))
+            continue
+        try:
+            v_os, f_ref = model_start(loop, start)
+        except model.ModelError as error:
+            results.append((start, None, str(error)))
+            continue
+        phases, _ = model.simulate(loop, [f_ref], [v_os], HORIZON, start=[start["vctrl"]])
+        results.append((start, model.lock_times(phases, [f_ref])[0], None))
+    return results
 
 
-def describe(result):
-    if isinstance(result, float):
-        return f"locked at {result * 1e9:6.1f} ns"
-    return f"{result:>16s}" if isinstance(result, str) else f"not locked within {HORIZON * 1e9:.0f} ns"
+def describe_transistors(start):
+    if start["failed"]:
+        return "failed"
+    if start["locked_ns"] is not None:
+        return f"locked at {start['locked_ns']:6.1f} ns"
+    return f"not locked, {start['end_pct']:+.2f} % at the end" if start["end_pct"] is not None else "not locked"
+
+
+def describe_model(seconds, note):
+    if note:
+        return note if note == "no start" else f"failed: {note}"
+    return f"locked at {seconds * 1e9:6.1f} ns" if seconds is not None else f"not locked within {HORIZON * 1e9:.0f} ns"
+
+
+def agreement(rows):
+    """How many starts agree on lock or not, and the largest time error where both lock, of the
+    starts that ran on both."""
+    both = [(start, seconds) for start, seconds, note in rows if not start["failed"] and not note]
+    same = sum((start["locked_ns"] is not None) == (seconds is not None) for start, seconds in both)
+    errors = [abs(seconds * 1e9 / start["locked_ns"] - 1) for start, seconds in both
+              if start["locked_ns"] is not None and seconds is not None]
+    return same, len(both), max(errors) if errors else None
 
 
 def compare(record, work, jobs):
     groups = {}
     for start in starts(Path(record).read_text()):
-        groups.setdefault((start["corner"], start["fout"], start["code"], start["crossed"]), []).append(start)
+        groups.setdefault((start["corner"], start["fout_ghz"], start["code"], start["wiring"]), []).append(start)
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda group: point(group, work), groups.values()))
     lines = []
-    for rows in results:
-        for start, seconds in rows:
-            where = (f"{start['corner']:4s} {start['fout']:4.1f} GHz{' crossed' if start['crossed'] else '        '} "
-                     f"{start['side']:+d} %  code {start['code']:2d}  VCTRL {start['vctrl']:.3f} V")
-            lines.append(f"{where}  transistors: {describe(start['transistors']):24s}  model: {describe(seconds)}")
+    rows = [row for group in results for row in group]
+    for start, seconds, note in rows:
+        where = (f"{start['corner']:4s} {start['fout_ghz']:4.1f} GHz {start['wiring']:18s} {start['side']}  "
+                 f"code {start['code']:2d}  rest {start['vctrl'] or 0:.4f} V")
+        lines.append(f"{where}  transistors: {describe_transistors(start):28s}  model: {describe_model(seconds, note)}")
+    same, count, error = agreement(rows)
+    lines.append("")
+    lines.append(f"lock or not agrees at {same} of {count} starts; where both lock the model's time is within "
+                 + (f"{100 * error:.0f} % of the transistors'" if error is not None else "- (none lock in both)"))
     return "".join(line + "\n" for line in lines)
 
 
@@ -97,8 +125,9 @@ def main(argv=None):
         return 1
     drawn = [cell for cell in os.environ.get("ILFQ_EXTRACTED", "").split(",") if cell]
     netlist = f"extracted {', '.join(drawn)}, the rest schematic" if drawn else "every cell schematic"
-    text = (f"The model from the transistor record's starts: VCTRL and the loop capacitor at the record's VCTRL, "
-            f"the tone at f_out / 4, no offset, {HORIZON * 1e9:.0f} ns; the transistor runs start at power-up. "
+    text = (f"The model from the transistor record's rests: VCTRL and the loop capacitor at the record's rest, "
+            f"the offset that rests the model there, and the tone 4 % from the model's frequency at that rest "
+            f"as the record's is from its own, {HORIZON * 1e9:.0f} ns; the transistor runs start at power-up. "
             f"Model block runs: {netlist}; the crossed rows' runs are schematic, from a patched copy of the cells\n\n"
             + text)
     if options.record:

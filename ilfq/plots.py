@@ -216,12 +216,12 @@ def spur_points(folder, corners=CORNERS, bands_ghz=BAND_GHZ):
             netlists)
 
 
-START = re.compile(r"^(?P<corner>[a-z_]+)\s+(?P<fout>\d+(?:\.\d+)?) GHz(?P<crossed> crossed)?\s+"
-                   r"(?P<side>[+-]\d+) %\s+code\s+(?P<code>\d+)\s+VCTRL (?P<vctrl>\d+\.\d+) V\s+"
+START = re.compile(r"^(?P<corner>[a-z_]+)\s+(?P<fout>\d+(?:\.\d+)?) GHz\s+(?P<wiring>built|pd_outputs_crossed)\s+"
+                   r"(?P<side>[+-]\d+) %\s+code\s+(?P<code>\d+)\s+rest (?P<vctrl>\d+\.\d+) V\s+"
                    r"transistors:\s+(?P<transistors>.+?)\s+model:\s+(?P<model>.+?)\s*$")
 LOOKS_LIKE_START = re.compile(r"^[a-z_]+\s+\d+(?:\.\d+)?\s*GHz\b")
 LOCKED_AT = re.compile(r"^locked at\s+(\d+(?:\.\d+)?) ns$")
-NOT_LOCKED_WITHIN = re.compile(r"^not locked(?: within (\d+(?:\.\d+)?) ns)?$")
+NOT_LOCKED_WITHIN = re.compile(r"^not locked(?: within (\d+(?:\.\d+)?) ns|, [-+]\d+\.\d+ % at the end)?$")
 
 
 def pull_in_result(text, where):
@@ -231,7 +231,7 @@ def pull_in_result(text, where):
         return float(locked[1]) * 1e-9, None
     if never := NOT_LOCKED_WITHIN.match(text):
         return NOT_LOCKED, float(never[1]) * 1e-9 if never[1] else None
-    if text == FAILED:
+    if text in (FAILED, "no start") or text.startswith(FAILED + ": "):
         return FAILED, None
     raise measure.MeasureError(f"{where}: cannot read the result {text!r}")
 
@@ -250,7 +250,7 @@ def read_pull_in_times(text, where="the pull-in record"):
         at = f"{where}:{number}"
         if not matched:
             raise measure.MeasureError(f"{at}: cannot read the start {line!r}")
-        entry = {"corner": matched["corner"], "fout": float(matched["fout"]), "crossed": bool(matched["crossed"]),
+        entry = {"corner": matched["corner"], "fout": float(matched["fout"]), "crossed": matched["wiring"] != "built",
                  "side": int(matched["side"]), "code": int(matched["code"]), "vctrl": float(matched["vctrl"])}
         for source in ("transistors", "model"):
             entry[source], horizon = pull_in_result(matched[source], at)

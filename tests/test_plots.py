@@ -192,12 +192,12 @@ def test_no_model_figures_fails(tmp_path):
 
 RECORD = """python3 -m ilfq.model_pullin --record records/model_pull_in.txt
 
-The model from the transistor record's starts: VCTRL and the loop capacitor at the record's VCTRL, the tone at f_out / 4, no offset, 210 ns; the transistor runs start at power-up
+The model from the transistor record's rests, 210 ns; the transistor runs start at power-up
 
-tt   11.0 GHz          +4 %  code  6  VCTRL 0.690 V  transistors: locked at   60.7 ns        model: not locked within 210 ns
-tt   11.0 GHz          -4 %  code  6  VCTRL 0.512 V  transistors: locked at   27.6 ns        model: locked at   64.5 ns
-fast 12.0 GHz          -4 %  code  3  VCTRL 0.538 V  transistors:       not locked          model: locked at  101.8 ns
-tt   12.0 GHz crossed  +4 %  code  3  VCTRL 0.713 V  transistors:           failed          model: not locked within 210 ns
+tt   11.0 GHz built              +4 %  code  6  rest 0.6900 V  transistors: locked at   60.7 ns         model: not locked within 210 ns
+tt   11.0 GHz built              -4 %  code  6  rest 0.5120 V  transistors: locked at   27.6 ns         model: locked at   64.5 ns
+fast 12.0 GHz built              -4 %  code  3  rest 0.5380 V  transistors: not locked, +3.20 % at the end  model: not locked within 210 ns
+tt   12.0 GHz pd_outputs_crossed +4 %  code  3  rest 0.7130 V  transistors: failed                      model: no start
 """
 
 
@@ -209,16 +209,16 @@ def test_the_starts_of_the_pull_in_record():
         ("tt", 12.0, True, 4, 3, 0.713)]
     assert starts[0]["transistors"] == pytest.approx(60.7e-9)
     assert starts[1]["model"] == pytest.approx(64.5e-9)
-    assert [s["model"] for s in starts if not isinstance(s["model"], float)] == [plots.NOT_LOCKED] * 2
+    assert [s["model"] for s in starts if not isinstance(s["model"], float)] == [plots.NOT_LOCKED] * 2 + [plots.FAILED]
     assert starts[2]["transistors"] == plots.NOT_LOCKED
     assert starts[3]["transistors"] == plots.FAILED
 
 
 @pytest.mark.parametrize("garbled", [
-    "tt   11.0 GHz          +4 %  code  6  VCTRL 0.690 V  transistors: locked at   6x.7 ns  model: locked at 1 ns",
-    "tt   11.0 GHz          +4 %  code  6  VCTRL 0.690 V  transistors: settled  model: locked at 1 ns",
-    "tt   11.0 GHz          +4 %  code  6  VCTRL 0.690 V  transistors: locked at 60.7 ns",
-    "tt   11.0 GHz          +4 %  code  six  VCTRL 0.690 V  transistors: locked at 60.7 ns  model: failed",
+    "tt   11.0 GHz built  +4 %  code  6  rest 0.6900 V  transistors: locked at   6x.7 ns  model: locked at 1 ns",
+    "tt   11.0 GHz built  +4 %  code  6  rest 0.6900 V  transistors: settled  model: locked at 1 ns",
+    "tt   11.0 GHz built  +4 %  code  6  rest 0.6900 V  transistors: locked at 60.7 ns",
+    "tt   11.0 GHz built  +4 %  code  six  rest 0.6900 V  transistors: locked at 60.7 ns  model: failed",
 ])
 def test_a_garbled_start_fails(garbled):
     with pytest.raises(MeasureError, match="cannot read"):

@@ -155,6 +155,13 @@ the last two locked codes is kept. An unlocked code steps towards the frequency 
 because far from lock VTEST sits near the OTA's balance point. `benches/bands.inc` holds the starting
 code for each band centre at typical (10 GHz: 11, 11 GHz: 6, 12 GHz: 3). VTEST rises with the code.
 
+The second step sets the offset code O4..O0. With the tone detuned far from lock the loop rests where
+the OTA carries no current, and the tester reads VTEST there. It reads the rest at code 16 and eight
+codes towards the band's locked VTEST, jumps to the code that the two reads say should cross it, and
+then steps one code at a time until the rest crosses, keeping the nearer of the last two
+(`ilfq.trim.offset_trim`, tests/test_trim.py). One code moves the rest by about A x 1.3 mV, near
+13 mV of VTEST. The lock bench does not run this step yet, so every row runs at code 16.
+
 ## Files
 
 | Path | Contents |
