@@ -848,14 +848,21 @@ of its own.
 Pull-in, model against transistors
 ----------------------------------
 
-The transistor pull-in record (records/pull_in.txt, schematic) starts VCTRL 4 % from lock at
-power-up, with the tone at f_out / 4. ``make model-pull-in`` runs the model from the same starts (VCTRL
-and the loop capacitor at the record's VCTRL, no offset, 210 ns, on the schematic as the record is)
-and writes records/model_pull_in.txt.
+``make pull-in`` (records/pull_in.txt, schematic, the cells before the offset trim) first finds the
+loop's own rest at each corner and band: the whole circuit from power-up with the tone about 9 % from
+the free-running frequency (and clear of the 3.5 and 4.5 ratios, which caught the loop in some tries),
+VCTRL's tail fitted with one exponential over 60 to 250 ns, and the frequency measured there with the
+tone on. The rests sit at 0.63 to 0.65 V at tt, 0.54 to 0.55 V at slow and 0.75 to 0.76 V at fast,
+1 to 2 % below the band centres at slow and 3 to 9 % above them at tt and fast, and the loop's own
+tone-on frequency is 1.2 to 3.4 % above the tone-off sweep at the same VCTRL. Each start then runs from power-up with VCTRL and the loop capacitor at that
+rest and the tone set so that four times it lies 4 % above or below the rest's frequency. Some of
+those tones lie above 3.0 GHz (up to 3.39 GHz at fast, 12 GHz), because the rests sit high there.
+``make model-pull-in`` (records/model_pull_in.txt) starts the model at the same rest, with the offset
+that rests the model there and its tone 4 % from its own frequency at that VCTRL.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 16 24 24
+   :widths: 22 14 12 28 24
 
    * - Corner, band
      - Wiring
@@ -865,135 +872,135 @@ and writes records/model_pull_in.txt.
    * - tt, 10 GHz
      - as built
      - +4 %
+     - 154 ns
+     - 116 ns
+   * - tt, 10 GHz
+     - as built
+     - -4 %
+     - 46 ns
+     - 69 ns
+   * - tt, 11 GHz
+     - as built
+     - +4 %
+     - 66 ns
+     - 93 ns
+   * - tt, 11 GHz
+     - as built
+     - -4 %
+     - 49 ns
+     - 66 ns
+   * - tt, 12 GHz
+     - as built
+     - +4 %
+     - 65 ns
+     - not locked
+   * - tt, 12 GHz
+     - as built
+     - -4 %
+     - 44 ns
+     - 136 ns
+   * - slow, 10 GHz
+     - as built
+     - +4 %
+     - 66 ns
+     - 54 ns
+   * - slow, 10 GHz
+     - as built
+     - -4 %
      - 59 ns
+     - 78 ns
+   * - slow, 11 GHz
+     - as built
+     - +4 %
+     - 67 ns
+     - 53 ns
+   * - slow, 11 GHz
+     - as built
+     - -4 %
+     - 45 ns
+     - 69 ns
+   * - slow, 12 GHz
+     - as built
+     - both
+     - no rest
+     - not run
+   * - fast, 10 GHz
+     - as built
+     - +4 %
+     - not locked (-2.3 %)
+     - not locked
+   * - fast, 10 GHz
+     - as built
+     - -4 %
+     - 130 ns
+     - not locked
+   * - fast, 11 GHz
+     - as built
+     - both
+     - no rest
+     - not run
+   * - fast, 12 GHz
+     - as built
+     - +4 %
+     - 196 ns
+     - not locked
+   * - fast, 12 GHz
+     - as built
+     - -4 %
+     - 60 ns
+     - not locked
+   * - tt, 10 GHz
+     - PD crossed
+     - +4 %
+     - not locked (-0.9 %)
+     - not locked
+   * - tt, 10 GHz
+     - PD crossed
+     - -4 %
      - 142 ns
-   * - tt, 10 GHz
-     - as built
-     - -4 %
-     - 29 ns
-     - 24 ns
-   * - tt, 11 GHz
-     - as built
-     - +4 %
-     - 61 ns
      - not locked
-   * - tt, 11 GHz
-     - as built
-     - -4 %
-     - 28 ns
-     - 18 ns
-   * - tt, 12 GHz
-     - as built
-     - +4 %
-     - 61 ns
-     - 95 ns
-   * - tt, 12 GHz
-     - as built
-     - -4 %
-     - 26 ns
-     - 16 ns
-   * - slow, 10 GHz
-     - as built
-     - +4 %
-     - 39 ns
-     - 40 ns
-   * - slow, 10 GHz
-     - as built
-     - -4 %
-     - 36 ns
-     - 20 ns
-   * - slow, 11 GHz
-     - as built
-     - +4 %
-     - 34 ns
-     - 35 ns
-   * - slow, 11 GHz
-     - as built
-     - -4 %
-     - 32 ns
-     - 17 ns
-   * - slow, 12 GHz
-     - as built
-     - +4 %
-     - 35 ns
-     - 35 ns
-   * - slow, 12 GHz
-     - as built
-     - -4 %
-     - 33 ns
-     - 17 ns
-   * - fast, 10 GHz
-     - as built
-     - +4 %
-     - not locked
-     - not locked
-   * - fast, 10 GHz
-     - as built
-     - -4 %
-     - not locked
-     - 32 ns
-   * - fast, 11 GHz
-     - as built
-     - +4 %
-     - not locked
-     - not locked
-   * - fast, 11 GHz
-     - as built
-     - -4 %
-     - not locked
-     - 26 ns
-   * - fast, 12 GHz
-     - as built
-     - +4 %
-     - not locked
-     - not locked
-   * - fast, 12 GHz
-     - as built
-     - -4 %
-     - not locked
-     - 16 ns
-   * - tt, 10 GHz
-     - PD crossed
-     - +4 %
-     - 148 ns
-     - not locked
-   * - tt, 10 GHz
-     - PD crossed
-     - -4 %
-     - 28 ns
-     - 50 ns
    * - tt, 11 GHz
      - PD crossed
      - +4 %
-     - 165 ns
+     - not locked (-3.5 %)
      - not locked
    * - tt, 11 GHz
      - PD crossed
      - -4 %
-     - 26 ns
-     - 48 ns
+     - 49 ns
+     - not locked
    * - tt, 12 GHz
      - PD crossed
      - +4 %
-     - failed
+     - not locked (-3.8 %)
      - not locked
    * - tt, 12 GHz
      - PD crossed
      - -4 %
-     - 27 ns
-     - 36 ns
+     - 41 ns
+     - not locked
 
-They agree on lock or not at 14 of the 18 starts as built, and at 3 of the 5 with the PD crossed
-that ran on transistors (the sixth stopped in the replica's model).
-Where both lock, the model is faster from below (16 to 24 ns against 26 to 36 ns) and slower from
-above at tt (95 and 142 ns against 59 and 61 ns), and it matches slow from above within 2 ns. It
-does not reproduce the transistors at fast, where it locks from below and they do not, or with the
-PD crossed from above, where they lock and it does not. The record's own notes show what the model
-lacks. The transistor runs start at power-up, and the replica's slow base bias kicks VCTRL while the
-PD's outputs still sit near VDD, so by 5 to 15 ns the "-4 %" starts sit between -1.8 and +3.2 % and
-at fast the loop relaxes towards the OTA's balance point at 0.77 V. The model starts settled at the
-record's VCTRL. A power-up transient of the bias and the PD's outputs is the first thing to add
-before the model can stand in for these runs, and the varactors' slow tuning path (below) the second.
+From the rest, tt and slow lock from both sides at 10 and 11 GHz and tt at 12 GHz, within 44 to
+154 ns. Fast locks from three of its four starts, in up to 196 ns. Two points found no rest: the PD
+replica's VBIC model stopped the slow, 12 GHz rest run at 191 ns, and the fast, 11 GHz tail did not
+fit one time constant (its first two thirds settled 10 mV from the whole). With the PD outputs crossed
+the starts from above do not lock, but those from below do, in 41 to 142 ns. So from below the crossed
+loop still acquires, at the injection's anti-phase point, as the old record found. The loop's
+polarity is not yet what decides pull-in from below. A drop of the tone for 100 ns at tt, 11 GHz, once
+locked, leaves the output 4.05 % off, and the loop locks again 37 ns after the tone returns.
+
+The model agrees on lock or not at 13 of the 20 starts that ran on both. Where both lock its times are
+24 % shorter to 209 % longer (tt, 12 GHz from below: 136 against 44 ns), against the 30 % that it must
+meet before it stands in for the transistors. It locks from no start at fast and from none with the
+PD crossed, where the transistors lock from five. We read three things the model lacks from the
+record. The loop's frequency with the tone on is 1.2 to 3.4 % above the tone-off curve that the model
+uses, so its tuning curve differs during the pull-in. The transistor runs start at power-up, where the
+PD's outputs sit near VDD until the replica's base comes up and the OTA kicks VCTRL (the early
+offsets at 5 to 15 ns differ from the starts by up to 1.8 %). And at fast the rest lies on the upper,
+flat part of the tuning curve, where the model's Kvco from the tone-off sweep is lowest. The tone-on
+curve and the power-up transient are the next changes to the model, and the model is not yet used as
+the transistors' stand-in.
+
 
 Injection weaker away from its in-phase point
 ---------------------------------------------
@@ -1117,6 +1124,18 @@ design point's loops with those figures (gm 0.46 and 1.69 times, A 10.4 and 8.1)
 sign-off, but it was not taken. The balance point must track the locked VCTRL over temperature and
 supply at each process while gm stays within about 20 % over the corners, and the offset trim takes out
 the process part.
+
+A second bias aimed at that. The locked VCTRL at code 6 (11 GHz) follows 54 to 61 % of a supply step,
+rises 0 to 18 mV from -20 to 85 C and moves +39 and -47 mV at ss and ff against tt (vco_tune searches
+at tt, ss and ff over -20, 27 and 85 C and 1.14, 1.2 and 1.26 V, schematic). A tail of 7.5 x
+(VDD - VBE - 60 mV) / 3.5 kohm, with an rsil share in the resistor to set its temperature slope and an
+npn mirror, follows that. It held (V_bal - V_lock) / A within -0.8 to +0.7 mV at tt over the
+temperature and supply grid, against -3.4 to +4.9 mV for the present OTA, with gm 4.2, 5.2 and 6.2 mS
+at slow, tt and fast. At ss and ff it drifts -2.1 to +2.1 mV, against the 1.5 mV that the rest error's
+budget leaves after half a trim step, because A falls about 13 % from 27 to 85 C at every process and
+the balance point still sits 75 to 80 mV from the lock point there. Closing that needs the tail current
+to follow the corner, which is what broke gm in the first bias. It was not drawn or taken. Both biases
+are kept, with their benches, on the branches ota-balance and ota-balance-2 of this repository.
 
 Block runs that needed care
 ---------------------------

@@ -306,7 +306,12 @@ present cells, and "CI" the sign-off run on a clean clone.
      - The pull-in record started VCTRL 4 % off with the rest near lock, so the OTA's leak did the
        work, and the crossed PD locked too.
      - A record from the loop's own rest, with the crossed PD and a tone drop.
-     - XXX_C1
+     - Covered on the present cells (``make pull-in``, records/pull_in.txt, schematic, before the trim):
+       from the rest tt locks from +-4 % at 10, 11 and 12 GHz (44 to 154 ns), slow at 10 and 11 GHz,
+       fast from three of four starts; slow, 12 GHz and fast, 11 GHz found no rest. With the PD
+       crossed the +4 % starts do not lock but the -4 % starts do (41 to 142 ns). The tone's 100 ns drop
+       at tt, 11 GHz re-locks in 37 ns. The model agrees on 13 of 20 starts and misses the 30 % on
+       time (records/model_pull_in.txt). The record on the next cells is open.
    * - C2
      - serious
      - Kvco at the lock point is 41 to 58 %/V, so each mV at the PD output moves the rest by 0.45 %.
@@ -344,4 +349,7 @@ present cells, and "CI" the sign-off run on a clean clone.
      - serious
      - The lock bench ran 5.0 to 9.4 CPU-minutes a point and CI 101 to 127 CPU-minutes.
      - Within 6 a point and 100 in all.
-     - XXX_C8
+     - Open. The CI run of this version shared the machine with the pull-in record's runs, and read
+       6.1 to 10.1 CPU-minutes a point for the lock bench and 203.6 CPU-minutes in all, which says
+       nothing of the design's own time. The previous version's run with the machine to itself read
+       3.0 to 5.0 a point and about 117 in all (signoff/pending, lock_bench_cpu).

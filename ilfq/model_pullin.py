@@ -100,8 +100,9 @@ def compare(record, work, jobs):
     lines = []
     rows = [row for group in results for row in group]
     for start, seconds, note in rows:
+        rest = f"{start['vctrl']:.4f} V" if start["vctrl"] is not None else "none    "
         where = (f"{start['corner']:4s} {start['fout_ghz']:4.1f} GHz {start['wiring']:18s} {start['side']}  "
-                 f"code {start['code']:2d}  rest {start['vctrl'] or 0:.4f} V")
+                 f"code {start['code']:2d}  rest {rest}")
         lines.append(f"{where}  transistors: {describe_transistors(start):28s}  model: {describe_model(seconds, note)}")
     same, count, error = agreement(rows)
     lines.append("")

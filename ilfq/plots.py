@@ -217,7 +217,7 @@ def spur_points(folder, corners=CORNERS, bands_ghz=BAND_GHZ):
 
 
 START = re.compile(r"^(?P<corner>[a-z_]+)\s+(?P<fout>\d+(?:\.\d+)?) GHz\s+(?P<wiring>built|pd_outputs_crossed)\s+"
-                   r"(?P<side>[+-]\d+) %\s+code\s+(?P<code>\d+)\s+rest (?P<vctrl>\d+\.\d+) V\s+"
+                   r"(?P<side>[+-]\d+) %\s+code\s+(?P<code>\d+)\s+rest (?:(?P<vctrl>\d+\.\d+) V|none)\s+"
                    r"transistors:\s+(?P<transistors>.+?)\s+model:\s+(?P<model>.+?)\s*$")
 LOOKS_LIKE_START = re.compile(r"^[a-z_]+\s+\d+(?:\.\d+)?\s*GHz\b")
 LOCKED_AT = re.compile(r"^locked at\s+(\d+(?:\.\d+)?) ns$")
@@ -251,7 +251,8 @@ def read_pull_in_times(text, where="the pull-in record"):
         if not matched:
             raise measure.MeasureError(f"{at}: cannot read the start {line!r}")
         entry = {"corner": matched["corner"], "fout": float(matched["fout"]), "crossed": matched["wiring"] != "built",
-                 "side": int(matched["side"]), "code": int(matched["code"]), "vctrl": float(matched["vctrl"])}
+                 "side": int(matched["side"]), "code": int(matched["code"]),
+                 "vctrl": float(matched["vctrl"]) if matched["vctrl"] else math.nan}
         for source in ("transistors", "model"):
             entry[source], horizon = pull_in_result(matched[source], at)
             if horizon is not None:

@@ -34,17 +34,18 @@ CURVE_HALF_WIDTH = 15e-3
 # Rest run. The tone stays within 2.5 to 3.0 GHz, where the PD's lag RC still holds its null (pd-null
 # at both ends). Ratios other than 4 can catch the loop too: at tt a 2.5 GHz tone held the 12 GHz
 # band at 5 f_inj, and a 2.953 GHz tone held the 10 GHz band at 3.5 f_inj from 0.44 % away. The tone
-# therefore keeps the rest 8 % from every whole ratio of 3 to 6, twice the starts, and 1.5 % from
-# the half ratios. We aim it with a short run of the loop with the tone off, which came within 0.4 %
-# of the rest with the tone at tt 11, slow 12 and fast 11 GHz and cannot be caught. A rest too near a
-# ratio, or held at any ratio p/q with q up to 4, is run again from there with a tone chosen for its
-# frequency, or for 3 % either side where a whole ratio held it.
+# therefore keeps the rest 8 % from every whole ratio of 3 to 7, twice the starts, and 1.5 % from
+# the half ratios. We aim it with a short run of the loop with the tone off, which cannot be caught
+# and lands 0.2 to 1.6 % from the rest with the tone. A rest too near a ratio, or held at any ratio
+# p/q with q up to 4, is run again from there with a tone chosen for its frequency, or for 3 % either
+# side where a whole ratio held it.
 REST_STOP = 250e-9
 REST_OFF_STOP = 150e-9
 RATIOS = tuple((half / 2, 0.08 if half % 2 == 0 else 0.015) for half in range(5, 15))
 REST_SPREAD = 0.005
 REST_HELD = 2e-4
 REST_HELD_SPAN = 0.03
+REST_NUDGE = 2e-3
 REST_TRIES = 3
 TONE_STEP = 1e6
 REST_WINDOW = 20e-9
@@ -71,8 +72,14 @@ RELOCK_GAP = 100e-9
 RELOCK_AFTER = 150e-9
 RELOCK_DROP = 100e-9
 
-LEGEND = ("A start's side is 4 f_inj against the rest's measured frequency. Early (5 to 15 ns) and end (the last\n"
-          "10 ns) are the output frequency against 4 f_inj.\n\n")
+LEGEND = """\
+Each rest line gives the loop's settled VCTRL with the tone far from lock, the output frequency measured
+there, the tone-off sweep's frequency at that VCTRL, the loop's rest with the tone off, and the rest run's
+tone with its least clear ratio (8 % needed from whole ratios, 1.5 % from half ratios). A start's side is
+4 f_inj against the rest's measured frequency. Early (5 to 15 ns) and end (the last 10 ns) are the output
+frequency against 4 f_inj.
+
+"""
 LINE = re.compile(r"^(?P<corner>\w+)\s+(?P<fout>[\d.]+) GHz\s+(?P<wiring>\S+)\s+(?P<side>[+-]\d+ %|re-lock)\s+"
                   r"code\s+(?P<code>\d+)(?:\s+rest (?P<vctrl>[\d.]+) V (?P<f_rest>[\d.]+) GHz\s+"
                   r"f_inj (?P<f_inj>[\d.]+) GHz)?\s+(?P<result>\S.*)$")
@@ -161,15 +168,22 @@ def settling(time, values, start=FIT_FROM, width=FIT_BIN):
     spread = exponential_fit(centres[:part], means[:part])[0] - final
     left = -step * math.exp(-(time[-1] - centres[0]) / tau)
 
+    problem = None
     if rms > FIT_TOLERANCE:
-        raise measure.MeasureError(f"the tail is no exponential: {rms * 1e3:.1f} mV rms from the fit")
-    if abs(spread) > FIT_TOLERANCE:
-        raise measure.MeasureError(f"the tail's first two thirds settle {spread * 1e3:+.1f} mV from the whole "
-                                   f"tail's {final:.4f}")
-    if abs(left) > FIT_LEFT:
-        raise measure.MeasureError(f"{left * 1e3:+.1f} mV still to go at {time[-1] * 1e9:.0f} ns "
-                                   f"(tau {tau * 1e9:.0f} ns)")
-    return Settling(final, tau, left, spread)
+        problem = f"the tail is no exponential: {rms * 1e3:.1f} mV rms from the fit"
+    elif abs(spread) > FIT_TOLERANCE:
+        problem = f"the tail's first two thirds settle {spread * 1e3:+.1f} mV from the whole tail's {final:.4f}"
+    elif abs(left) > FIT_LEFT:
+        problem = f"{left * 1e3:+.1f} mV still to go at {time[-1] * 1e9:.0f} ns (tau {tau * 1e9:.0f} ns)"
+    if problem is None:
+        return Settling(final, tau, left, spread)
+
+    # A tail that starts at its rest only wanders, and an exponential through it extrapolates
+    # anywhere. Where every bin lies within the tolerance of the last third, that mean is the rest.
+    last = float(np.mean(means[part:]))
+    if np.all(np.abs(means - last) <= FIT_TOLERANCE):
+        return Settling(last, math.nan, 0.0, float(np.mean(means[means.size // 3:part])) - last)
+    raise measure.MeasureError(problem)
 
 
 def curve_at(vctrl, control, frequency, half_width=CURVE_HALF_WIDTH):
@@ -332,33 +346,42 @@ def starts(runner, setup, log):
                           f"within VCTRL {SWEEP_SPAN[0]:g} to {SWEEP_SPAN[1]:g} x VDD")
 
 
-def rest_point(time, vdiff, vctrl, control, frequency):
-    """A rest run's settled VCTRL and the frequency there: (settling, frequency, frequency measured at the end).
-
-    The loop runs about 2.7 % above the tone-off sweep at the same VCTRL (tt, 11 GHz, tone on or off),
-    so the frequency is measured over the last 20 ns and only moved along the sweep's slope to the
-    settled VCTRL.
-    """
+def end_point(time, vdiff, vctrl):
+    """The frequency and the mean VCTRL over the last REST_WINDOW of a run."""
     window = time[-1] - REST_WINDOW
-    measured = measure.frequency_hz(time, vdiff, window, time[-1])
-    v_measured = float(bin_means(time, vctrl, window, REST_WINDOW)[1][-1])
-    found = settling(time, vctrl)
-    return found, rest_frequency(measured, v_measured, found.final, control, frequency), measured
+    return measure.frequency_hz(time, vdiff, window, time[-1]), float(bin_means(time, vctrl, window, REST_WINDOW)[1][-1])
+
+
+def describe_tail(found, stop=None):
+    if math.isnan(found.tau):
+        return "flat tail"
+    return f"tau {found.tau * 1e9:.0f} ns, {found.left * 1e3:+.1f} mV to go" + (f" at {stop * 1e9:.0f} ns" if stop else "")
 
 
 def rest(runner, setup, code, curve, log):
-    """The closed loop's VCTRL from power-up with the tone far from lock, and the frequency there."""
-    control, frequency = curve
+    """The closed loop's VCTRL from power-up with the tone far from lock, and the frequency there.
 
-    # tone off, to aim the tone
+    The loop runs about 2.7 % above the tone-off sweep at the same VCTRL (tt, 11 GHz, tone on or off),
+    so the frequency is measured over the last 20 ns of a run and only moved along the sweep's slope to
+    the settled VCTRL.
+    """
+    control, frequency = curve
+    probe = f"v({decks.PROBE})"
+
+    # tone off, to aim the tone; a tail that does not settle still aims it
     overrides = dict(finj=setup.f_inj, code=code, tstop=REST_OFF_STOP, vstart=setup.vdd / 2, powerup=decks.POWERUP,
                      atone=0)
     _, waves = runner.run("rest_tone_off", overrides)
-    off, f_off, _ = rest_point(waves["time"], waves["vdiff"], waves[f"v({decks.PROBE})"], control, frequency)
-    log(f"tone off: VCTRL {off.final:.4f} V (tau {off.tau * 1e9:.0f} ns), {f_off / 1e9:.4f} GHz")
+    f_off, v_off = end_point(waves["time"], waves["vdiff"], waves[probe])
+    try:
+        off = settling(waves["time"], waves[probe])
+        f_off, v_off = rest_frequency(f_off, v_off, off.final, control, frequency), off.final
+        log(f"tone off: VCTRL {v_off:.4f} V ({describe_tail(off)}), {f_off / 1e9:.4f} GHz")
+    except measure.MeasureError as error:
+        log(f"tone off: {v_off:.4f} V, {f_off / 1e9:.4f} GHz at the end, {error}")
 
     # tone on
-    vstart, low, high = off.final, f_off * (1 - REST_SPREAD), f_off * (1 + REST_SPREAD)
+    vstart, low, high = v_off, f_off * (1 - REST_SPREAD), f_off * (1 + REST_SPREAD)
     tried = []
     for attempt in range(1, REST_TRIES + 1):
         f_inj = rest_tone(low, high)
@@ -366,17 +389,30 @@ def rest(runner, setup, code, curve, log):
             break
         tried.append(f_inj)
         overrides = dict(finj=f_inj, code=code, tstop=REST_STOP, vstart=vstart, powerup=decks.POWERUP)
-        _, waves = runner.run(f"rest_{attempt}", overrides)
-        found, f_rest, measured = rest_point(waves["time"], waves["vdiff"], waves[f"v({decks.PROBE})"], control,
-                                             frequency)
+        try:
+            _, waves = runner.run(f"rest_{attempt}", overrides)
+        except ngspice.SimulationError as error:
+            # the PD replica's HBT model stops a run now and then; a tone a few MHz away runs through
+            log(f"rest {attempt}: tone {f_inj / 1e9:.5f} GHz, {error}")
+            low, high = low * (1 + REST_NUDGE), high * (1 + REST_NUDGE)
+            continue
+        measured, v_measured = end_point(waves["time"], waves["vdiff"], waves[probe])
+        try:
+            found = settling(waves["time"], waves[probe])
+        except measure.MeasureError as error:
+            log(f"rest {attempt}: tone {f_inj / 1e9:.5f} GHz, {v_measured:.4f} V, {measured / 1e9:.4f} GHz at the "
+                f"end, {error}")
+            vstart, low, high = v_measured, measured, measured
+            continue
+
+        f_rest = rest_frequency(measured, v_measured, found.final, control, frequency)
         margin, ratio = clearance(f_inj, f_rest)
         caught = held(measured, f_inj)
-        log(f"rest {attempt}: tone {f_inj / 1e9:.5f} GHz, VCTRL {found.final:.4f} V (tau {found.tau * 1e9:.0f} ns, "
-            f"{found.left * 1e3:+.1f} mV to go), {f_rest / 1e9:.4f} GHz, {ratio:g} f_inj "
-            f"{100 * (ratio * f_inj / f_rest - 1):+.1f} % from it ({margin:.2f} x its clearance)"
-            + (f", held at {caught[0]}/{caught[1]} f_inj" if caught else ""))
+        log(f"rest {attempt}: tone {f_inj / 1e9:.5f} GHz, VCTRL {found.final:.4f} V ({describe_tail(found)}), "
+            f"{f_rest / 1e9:.4f} GHz, {ratio:g} f_inj {100 * (ratio * f_inj / f_rest - 1):+.1f} % from it "
+            f"({margin:.2f} x its clearance)" + (f", held at {caught[0]}/{caught[1]} f_inj" if caught else ""))
         if margin >= 1 and not caught:
-            return Rest(found.final, f_rest, curve_at(found.final, control, frequency), off.final, f_off, f_inj,
+            return Rest(found.final, f_rest, curve_at(found.final, control, frequency), v_off, f_off, f_inj,
                         ratio, margin, found)
         span = REST_HELD_SPAN if caught and caught[1] == 1 else 0.0
         vstart, low, high = found.final, f_rest * (1 - span), f_rest * (1 + span)
@@ -471,8 +507,7 @@ def one_point(corner, fout_ghz, work, patch=None, log=print):
                      f"(sweep {start.sweep / 1e9:.4f} GHz)  tone off {start.off_vctrl:.4f} V "
                      f"{start.off_frequency / 1e9:.4f} GHz  f_inj {start.f_inj / 1e9:.5f} GHz, {start.ratio:g} f_inj "
                      f"{100 * (start.ratio * start.f_inj / start.frequency - 1):+.1f} % ({start.margin:.2f} x its "
-                     f"clearance)  tau {settled.tau * 1e9:.0f} ns, {settled.left * 1e3:+.1f} mV to go at "
-                     f"{REST_STOP * 1e9:.0f} ns")
+                     f"clearance)  {describe_tail(settled, REST_STOP)}")
         locks = {}
         for side, name in sides.items():
             f_inj = offset_tone(start.frequency, side)

@@ -197,16 +197,16 @@ The model from the transistor record's rests, 210 ns; the transistor runs start 
 tt   11.0 GHz built              +4 %  code  6  rest 0.6900 V  transistors: locked at   60.7 ns         model: not locked within 210 ns
 tt   11.0 GHz built              -4 %  code  6  rest 0.5120 V  transistors: locked at   27.6 ns         model: locked at   64.5 ns
 fast 12.0 GHz built              -4 %  code  3  rest 0.5380 V  transistors: not locked, +3.20 % at the end  model: not locked within 210 ns
-tt   12.0 GHz pd_outputs_crossed +4 %  code  3  rest 0.7130 V  transistors: failed                      model: no start
+tt   12.0 GHz pd_outputs_crossed +4 %  code  3  rest none      transistors: failed                      model: no start
 """
 
 
 def test_the_starts_of_the_pull_in_record():
     starts, horizon = plots.read_pull_in_times(RECORD)
     assert horizon == pytest.approx(210e-9)
-    assert [(s["corner"], s["fout"], s["crossed"], s["side"], s["code"], s["vctrl"]) for s in starts] == [
-        ("tt", 11.0, False, 4, 6, 0.690), ("tt", 11.0, False, -4, 6, 0.512), ("fast", 12.0, False, -4, 3, 0.538),
-        ("tt", 12.0, True, 4, 3, 0.713)]
+    assert [(s["corner"], s["fout"], s["crossed"], s["side"], s["code"], s["vctrl"]) for s in starts[:3]] == [
+        ("tt", 11.0, False, 4, 6, 0.690), ("tt", 11.0, False, -4, 6, 0.512), ("fast", 12.0, False, -4, 3, 0.538)]
+    assert starts[3]["crossed"] and math.isnan(starts[3]["vctrl"])
     assert starts[0]["transistors"] == pytest.approx(60.7e-9)
     assert starts[1]["model"] == pytest.approx(64.5e-9)
     assert [s["model"] for s in starts if not isinstance(s["model"], float)] == [plots.NOT_LOCKED] * 2 + [plots.FAILED]

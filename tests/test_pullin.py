@@ -55,6 +55,16 @@ def test_the_rest_is_the_tail_s_final_value_not_its_last(final, step):
     assert abs(found.spread) < 1e-3
 
 
+def test_a_tail_that_starts_at_its_rest_is_taken_as_it_is():
+    # 1.3 mV of wander, which an exponential fit extrapolates 10 mV away
+    wander = 0.7570 + 0.0007 * np.sin(2 * np.pi * 6e6 * T_REST + 1) + 0.045 * np.sin(2 * np.pi * F_INJ * T_REST)
+    found = pullin.settling(T_REST, wander)
+    late = T_REST >= T_REST[-1] - 65e-9
+    assert found.final == pytest.approx(np.mean(wander[late]), abs=0.3e-3)
+    assert np.isnan(found.tau) and found.left == 0.0
+    assert pullin.describe_tail(found) == "flat tail"
+
+
 def test_a_tail_far_from_settled_is_refused():
     with pytest.raises(MeasureError, match="still to go|first two thirds"):
         pullin.settling(T_REST, tail(0.9, -0.3, 400e-9))
@@ -275,3 +285,21 @@ def test_the_rest_is_found_clear_of_the_tone_s_ratios(held_at):
     assert found.margin >= 1 and found.f_inj == loop.tones[-1]
     assert (len(loop.tones) == 1) == (held_at is None)
     assert len(set(loop.tones)) == len(loop.tones)
+
+
+class StoppingLoop(MadeUpLoop):
+    """A made-up loop whose first run with the tone on stops in the simulator."""
+
+    def run(self, label, overrides):
+        if overrides.get("atone", 1) > 0 and not self.tones:
+            self.tones.append(overrides["finj"])
+            raise pullin.ngspice.SimulationError("ngspice: Timestep too small")
+        return super().run(label, overrides)
+
+
+def test_a_rest_run_that_stops_is_run_again_a_few_mhz_away():
+    loop = StoppingLoop(0.6465, 10.3e9, OFF)
+    found = pullin.rest(loop, Setup, 11, (CONTROL, CURVE_OFF), lambda line: None)
+    assert len(loop.tones) == 2
+    assert 1e6 <= loop.tones[1] - loop.tones[0] <= 20e6
+    assert found.f_inj == loop.tones[1] and found.frequency == pytest.approx(10.3e9, rel=2e-4)

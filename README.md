@@ -41,27 +41,27 @@ Model rows come from the model, with its block runs made in that CI run.
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.15 deg | | | at most 5 deg |
-| lock_drift: drift over the last 20 of 100 cycles after trim | 0.30 / 0.98 / 1.66 deg | 2.01 / 3.45 / 4.76 deg | 0.39 / 2.34 / 0.34 deg | at most 5 deg |
-| spur at f_out +- f_inj, same runs | -42.0 / -44.5 / -47.2 dBc | -42.4 / -45.4 / -46.7 dBc | -40.2 / -43.0 / -43.3 dBc | at most -30 dBc (stretch -36, met) |
-| vctrl_trimmed | 51.2 / 49.9 / 47.4 % | 50.4 / 49.0 / 49.0 % | 51.7 / 52.1 / 53.3 % | 20 to 80 % of VDD |
-| output_swing, zero to peak | 428 / 481 / 549 mV | 373 / 422 / 485 mV | 464 / 512 / 554 mV | at least 300 mV |
+| lock_drift: drift over the last 20 of 100 cycles after trim | 0.31 / 0.95 / 1.58 deg | 1.99 / 3.42 / 4.77 deg | 0.36 / 0.33 / 0.28 deg | at most 5 deg |
+| spur at f_out +- f_inj, same runs | -41.9 / -44.4 / -47.4 dBc | -42.3 / -45.3 / -47.1 dBc | -40.3 / -41.2 / -43.4 dBc | at most -30 dBc (stretch -36, met) |
+| vctrl_trimmed | 51.2 / 49.9 / 47.6 % | 50.4 / 49.0 / 49.0 % | 51.7 / 49.3 / 53.3 % | 20 to 80 % of VDD |
+| output_swing, zero to peak | 428 / 482 / 550 mV | 373 / 423 / 486 mV | 464 / 517 / 554 mV | at least 300 mV |
 | hbt_vce, largest over the run | 1.21 / 1.22 / 1.26 V | 1.20 / 1.21 / 1.26 V | 1.27 / 1.27 / 1.27 V | at most 1.5 V |
-| power | 8.00 / 8.01 / 8.02 mW | | | at most 15 mW at tt |
-| lock_mismatch, 5 samples at 11 GHz | 0.067 to 0.128 deg | | | at most 5 deg |
-| spur_mismatch, same samples | -43.0 to -42.1 dBc | | | at most -30 dBc |
+| power | 8.01 / 8.02 / 8.03 mW | | | at most 15 mW at tt |
+| lock_mismatch, 5 samples at 11 GHz | 0.067 to 0.142 deg | | | at most 5 deg |
+| spur_mismatch, same samples | -42.9 to -42.1 dBc | | | at most -30 dBc |
 | startup, code 0 / 15 | 4.1 / 5.8 ns | 3.9 / 8.7 ns | 3.7 / 4.6 ns | at most 10 ns |
 | hbt_vce_tone_off (the project's own row), code 0 / 15 | 1.26 / 1.20 V | 1.33 / 1.14 V | 1.26 / 1.26 V | at most 1.5 V |
 | pull_in (model), slowest of 4 starts from the rest | not locked | not locked | not locked | at most 200 ns (missed) |
 | phase_noise at 1 MHz (model, estimate from .noise) | -127.6 dBc/Hz | -127.6 dBc/Hz | -127.5 dBc/Hz | at most -125 dBc/Hz |
-| ftl_stability, phase margin in lock (model) | 33.9 / 29.8 / 27.4 deg | 31.1 / 25.8 / 23.6 deg | 41.7 / 39.2 / 36.4 deg | at least 45 deg (missed) |
-| model_agreement, lock range, 11 GHz, control held | 11.2 % | | | at most 20 % |
-| lock_range_stretch, transistors, 11 GHz (stretch) | 0.215 % | | | at least 2 % (missed) |
+| ftl_stability, phase margin in lock (model) | 33.2 / 29.3 / 26.9 deg | 30.4 / 25.4 / 23.2 deg | 41.2 / 38.8 / 36.0 deg | at least 45 deg (missed) |
+| model_agreement, lock range, 11 GHz, control held | 8.5 % | | | at most 20 % |
+| lock_range_stretch, transistors, 11 GHz (stretch) | 0.220 % | | | at least 2 % (missed) |
 
 The drawn cells' own rows, from their extraction in the same CI run:
 
 | Cell | DRC, LVS | Size | Wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| ilfq_pd | clean, match | 59.7 x 75.6 um | 152 fF | pd_null_error, 11 GHz (within +-15 deg) | +4.1 deg | -0.5 deg | +10.3 deg |
+| ilfq_pd | clean, match | 59.7 x 75.6 um | 152 fF | pd_null_error, 11 GHz (within +-15 deg) | +3.2 deg | +0.2 deg | +7.4 deg |
 | ilfq_lpf | clean, match | 24.1 x 10.6 um | 15 fF | lpf_pole, each path (at least 3 GHz) | 43.0 GHz | 37.3 GHz | 50.3 GHz |
 | ilfq_ota | clean, match | 144.8 x 173.2 um | 141 fF | ota_mirror_pole (at least 3 GHz) | 3.52 GHz | 3.51 GHz | 3.56 GHz |
 
@@ -70,23 +70,26 @@ The planted layout fault, the OTA pair's gates swapped where the input buses cro
 Three figures per cell are 10 / 11 / 12 GHz. Not met or not caught, each in `signoff/pending` with its
 reason:
 
-- the model's pull_in: from the loop's rest 2 or 3 of its 4 starts lock within 400 ns at every point;
+- the model's pull_in: from the loop's rest 1 or 2 of its 4 starts lock within 400 ns at every point;
 - the model's ftl_stability;
 - the model's two faults, the crossed PD aimed at pull_in and R_Z shorted aimed at ftl_stability, which
   cannot be caught while their rows are missed without them;
 - the two faults aimed at lock_typical, which it does not catch.
 
-The next design, on the model, takes on the loop's rest and margin. The lock range with the control
-held is 0.215 % at tt and 0.210 to 0.221 % at fast (records/lockrange_fast.txt), and the model's lies
-8.5 to 16.9 % from it.
+The design point for pull-in from the rest, worked on the model (`make design-point`,
+`records/design_point.txt`), needs the PD's output pole at 2 GHz or above, R_Z stepping with B3, C_L at
+60 pF and the offset trim; with those all six starts of every corner and band lock within 83 to 97 ns
+and the margin is 57 to 61 degrees in lock. It is not yet built on transistors. The PD's offset trim
+(O4..O0) is built, drawn and in every row at code 16; the tester's step for it is written and tested
+but the lock bench does not run it yet. The lock range with the control held is 0.220 % at tt
+(lockrange bench, CI) and 0.210 to 0.221 % at fast (records/lockrange_fast.txt).
 
-Pull-in from 4 % on transistors is recorded outside CI in `records/pull_in.txt` (schematic): tt and
-slow lock from either side at 10, 11 and 12 GHz within 26 to 61 ns, and fast from no start. The kick
-that the loop gets at power-up moves the starts from below to within about 3 % of lock before the loop
-acts, and with the PD outputs crossed tt still locks from most starts, so the record does not yet show
-the loop's own pull-in from 4 %. The model from the same starts (`records/model_pull_in.txt`) agrees
-on lock or not at 14 of the 18 starts. The budget at tt, slow and fast (`records/budget.txt`) predicts
-no pull-in at any corner. The other records are:
+Pull-in from the loop's own rest on transistors is recorded outside CI in `records/pull_in.txt`
+(schematic, the cells before the offset trim): tt locks from 4 % either side at 10, 11 and 12 GHz within
+44 to 154 ns, slow at 10 and 11 GHz, and fast from three of four starts; two points found no rest. With
+the PD outputs crossed the starts from above do not lock but those from below do. The model from the
+same rests (`records/model_pull_in.txt`) agrees on lock or not at 13 of 20 starts and is not yet within
+30 % on time. The other records are:
 
 - the PD and OTA offset on the extracted cells;
 - trim under mismatch at slow and fast (every sample locks);
@@ -178,18 +181,18 @@ then steps one code at a time until the rest crosses, keeping the nearer of the 
 
 ## Runtime
 
-From the CI run on a clean clone of this version, on 8 cores with no other run beside it (one ngspice
-thread a run). Each command bench prints the CPU time of its own ngspice runs. The deck benches' times
-were not recorded per run. An earlier CI run of the same circuit read the lock bench at 5.0 to 9.4
-CPU-minutes a point, so the machine's speed varies between runs by up to a factor of two.
+The CI run of this version on a clean clone shared the 8 cores with other simulations (the pull-in
+record and the model's comparison with it, 4 to 7 ngspice runs at a time), so its times are not the
+design's and are given only as read. It took 53.0 minutes of wall time and 203.6 CPU-minutes (user and
+system time). Each command bench prints the CPU time of its own ngspice runs:
 
-| Bench | CPU time in the CI run | Budget |
-|---|---|---|
-| lock | 3.0 to 5.0 CPU-minutes a point (4 runs at fast and at tt, 11 GHz, where the trim runs a third code; 3 elsewhere), 34.2 for 9 points | 6 a point, 54 in all |
-| model | 1.59 to 1.78 CPU-minutes of ngspice a point and about 6 s of its own, 15.3 for 9 points | 2 a point, 18 in all |
-| lockrange | 6.3 CPU-minutes (the transistor search and the model's tank and injector runs) | 10 |
-| lock_typ, startup, faults, the drawn cells' rows | not recorded per run | 18 + 6, and the faults |
+| Bench | CPU time in that run | Same benches, CI run of the previous version with the machine to itself | Budget |
+|---|---|---|---|
+| lock | 6.1 to 10.1 CPU-minutes a point, 69.1 for 9 points | 3.0 to 5.0 a point, 34.2 in all | 6 a point, 54 in all |
+| model | 3.06 to 3.41 CPU-minutes of ngspice a point | 1.59 to 1.78 a point, 15.3 in all | 2 a point, 18 in all |
+| lockrange | 11.2 CPU-minutes | 6.3 | 10 |
+| lock_typ, startup, faults, the drawn cells' rows | not recorded per run | not recorded per run | 18 + 6, and the faults |
 
 The model's two faults aim at rows that are missed without them, so signoff does not run them. The
-whole CI run took 22.0 minutes of wall time and about 117 CPU-minutes (user and system time), against
-its 100 CPU-minutes, which stays listed in `signoff/pending` (lock_bench_cpu).
+previous version's CI run, with the machine to itself, took 22.0 minutes and about 117 CPU-minutes
+against the 100 that CI aims at, which stays listed in `signoff/pending` (lock_bench_cpu).
