@@ -274,8 +274,9 @@ present cells, and "CI" the sign-off run on a clean clone.
      - The time T = df^2 / (f_I K) leaves out the OTA's leak, which stalls the loop near the edge.
      - Budget the time from the model with the leak.
      - Covered on the model (records/design_point.txt): the chosen point pulls in within 83 to 97 ns
-       with a leak of 112 to 128 ns, where the same loop with C_L at 30 pF lags too much to lock at all.
-       Not yet confirmed on transistors of that design.
+       with a leak of 112 to 128 ns. The 2 GHz PD pole with C_L at 30 pF and R_Z as built pulls in
+       within 29 to 66 ns but misses K_P and the margin. Not yet confirmed on transistors of that
+       design.
    * - R4-3
      - serious
      - K_P had no ceiling; a tail set for VSG = VDD/2 makes fast the strongest corner.
