@@ -1114,13 +1114,15 @@ Because K_P grows about as f cubed across the bank, R_Z steps with B3 (45 ohm fo
 there must rise by about 1.3 times, while slow, 12 GHz must not rise (201 MHz of K_P at 1.3 times): the
 PD's spread over the corners must shrink to about 1.5 times, as its budget line says.
 
-The grid also ran the chosen point with the OTA's gm following the corner (0.55 and 1.6 times tt's at
-slow and fast), which a tail set for VSG = VDD/2 gives. Slow then pulls in within 153 to 300 ns and fast,
-12 GHz needs 178 to 253 MHz of K_P, so no single R_Z and C_L meets all three corners. A first OTA with
+The record also ran the chosen point with the OTA's gm following the corner (0.55 and 1.6 times tt's at
+slow and fast), which a tail set for VSG = VDD/2 gives. With C_L at 60 pF slow then pulls in within 191
+to 300 ns, beyond the 150 ns target, and fast, 12 GHz needs up to 192 MHz of K_P before its V_pk rises. A first OTA with
 such a tail held its balance point within 8 mV of VDD/2 at every corner and over -20 to 85 C and the
 supply (ota-balance bench, schematic), with gm of 2.4, 5.4 and 8.3 mS at slow, tt and fast. On the
-design point's loops with those figures (gm 0.46 and 1.69 times, A 10.4 and 8.1) slow pulled in within
-178 to 300 ns and fast, 12 GHz needed 209 to 294 MHz of K_P. It was drawn and passed its cell's
+design point's loops with those figures (gm 0.46 and 1.69 times, A 10.4 and 8.1, V_pk 1.3 times at
+fast, R_Z 35 and 50 ohm, C_L 30 to 60 pF; a development run of ilfq.design_point, not recorded) slow
+pulled in within 178 to 300 ns and fast, 12 GHz needed 209 to 294 MHz of K_P, so no R_Z and C_L of that
+grid met all three corners. It was drawn and passed its cell's
 sign-off, but it was not taken. The balance point must track the locked VCTRL over temperature and
 supply at each process while gm stays within about 20 % over the corners, and the offset trim takes out
 the process part.
