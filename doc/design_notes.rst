@@ -1121,7 +1121,7 @@ such a tail held its balance point within 8 mV of VDD/2 at every corner and over
 supply (ota-balance bench, schematic), with gm of 2.4, 5.4 and 8.3 mS at slow, tt and fast. On the
 design point's loops with those figures (gm 0.46 and 1.69 times, A 10.4 and 8.1, V_pk 1.3 times at
 fast, R_Z 35 and 50 ohm, C_L 30 to 60 pF; a development run of ilfq.design_point, not recorded) slow
-pulled in within 178 to 300 ns and fast, 12 GHz needed 209 to 294 MHz of K_P, so no R_Z and C_L of that
+pulled in within 140 to 300 ns and fast, 12 GHz needed 209 to 294 MHz of K_P, so no R_Z and C_L of that
 grid met all three corners. It was drawn and passed its cell's
 sign-off, but it was not taken. The balance point must track the locked VCTRL over temperature and
 supply at each process while gm stays within about 20 % over the corners, and the offset trim takes out

@@ -283,7 +283,7 @@ present cells, and "CI" the sign-off run on a clean clone.
      - K_P at most 180 MHz at every corner and band; f_L carries K at fast; R_Z may step with B3.
      - Covered on the model: the chosen point has K_P of 112 to 155 MHz with R_Z stepping with B3, and
        margins of 57 to 61 degrees in lock and 48 to 51 free. An OTA with that tail was drawn (gm
-       2.4 / 5.4 / 8.3 mS at slow / tt / fast): on the model slow then pulls in within 178 to 300 ns
+       2.4 / 5.4 / 8.3 mS at slow / tt / fast): on the model slow then pulls in within 140 to 300 ns
        and fast, 12 GHz needs 209 to 294 MHz of K_P (a development run of the design point, not
        recorded), so it was not taken (design notes). Open on transistors.
    * - R4-4
