@@ -35,7 +35,7 @@ Ports
      - 1.14 to 1.26 V, ground
    * - INJ
      - input
-     - tone, 2.5 to 3.0 GHz, 0 dBm available from 50 ohm, AC-coupled inside
+     - tone, 2.5 to 3.0 GHz, 0 dBm available from 50 ohm, AC-coupled inside, present from power-up
    * - IBIAS
      - input
      - 100 uA reference current
@@ -59,7 +59,11 @@ Use and trim
 ------------
 
 The band code is set once per band by the tester, and the loop then tracks temperature and supply on
-its own. For each band centre the tester sets the tone and first checks from the output that the
+its own. Apply the tone with the supply. With the tone absent the loop rests where the OTA carries no
+current, which at the fast corner lies about 9 % above the band (records/pull_in.txt, schematic). The
+loop does not pull in from there, so a tone applied after power-up, or restored after a gap, can leave
+the output unlocked. At fast, 10 GHz it does not lock.
+For each band centre the tester sets the tone and first checks from the output that the
 macro is locked, with the phase drift under 5 degrees over the last 20 tone cycles, as a counter on the
 LO would show. It then reads VTEST once it has settled (less than 2 mV of change over 5 ns, within
 150 ns). The code steps towards the one that puts VTEST at mid-rail, and the nearer of the last two

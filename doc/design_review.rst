@@ -5,9 +5,9 @@ The plan was checked before design work by reading and arithmetic. The table kee
 with its failing case, severity, the fix, and the test or run that covers it. DR1 to DR8 come from the
 first review, R2-1 to R2-3 from a second one, R3-1 to R3-5 from the review of the revised plan, and
 RV1 to RV9 from the review of the first cut's measured figures, R4-1 to R4-5 from the review of the
-rest-point revision, and C1 to C8 from the review of the drawn-core design. "Covered" means the named run exists
-and was run. Each status says where the covering work is still to come. Every figure is schematic
-simulation unless it says that it comes from the extracted PD, filter and OTA; "lock bench" means ``python3 -m ilfq.lock --corner C --fout-ghz F`` run by hand on the
+rest-point revision, C1 to C8 from the review of the drawn-core design, and U1 from the documents'
+account of use. "Covered" means the named run exists and was run. Each status says where the covering
+work is still to come. Every figure is schematic simulation unless it says that it comes from the extracted PD, filter and OTA; "lock bench" means ``python3 -m ilfq.lock --corner C --fout-ghz F`` run by hand on the
 present cells, and "CI" the sign-off run on a clean clone.
 
 .. list-table::
@@ -354,3 +354,9 @@ present cells, and "CI" the sign-off run on a clean clone.
        6.1 to 10.1 CPU-minutes a point for the lock bench and 203.6 CPU-minutes in all, which says
        nothing of the design's own time. The previous version's run with the machine to itself read
        3.0 to 5.0 a point and about 117 in all (signoff/pending, lock_bench_cpu).
+   * - U1
+     - serious
+     - The documents never said when the tone must reach INJ; at fast, 10 GHz the rest does not
+       pull in to 2.5 GHz (records/pull_in.txt).
+     - Datasheet and README: tone present from power-up.
+     - Done; pull_in stays pending.

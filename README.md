@@ -142,7 +142,7 @@ Each record begins with the command that made it.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V, ground |
-| INJ | input | tone, 2.5 to 3.0 GHz, 0 dBm available from 50 ohm, AC-coupled inside |
+| INJ | input | tone, 2.5 to 3.0 GHz, 0 dBm available from 50 ohm, AC-coupled inside, present from power-up |
 | IBIAS | input | 100 uA reference current |
 | OUTP, OUTN | output | 10 to 12 GHz differential LO |
 | B3..B0 | input | band code, static CMOS levels, B3 is the MSB; each code step adds capacitance |
