@@ -234,9 +234,9 @@ CI run):
      - fast
      - Limit
    * - pd_null_error, ilfq_pd, 11 GHz
-     - +4.1 deg
-     - -0.5 deg
-     - +10.3 deg
+     - +3.3 deg
+     - +0.3 deg
+     - +7.5 deg
      - within +-15 deg
    * - lpf_pole, ilfq_lpf, each path
      - 43.0 GHz
@@ -376,8 +376,8 @@ extraction. The VCO, the injector and the bias cell are schematic.
      - Wiring
      - DRC, LVS (CI)
    * - ilfq_pd
-     - 59.7 x 75.6 um
-     - 152 fF
+     - 69.0 x 107.1 um
+     - 440 fF
      - clean, match
    * - ilfq_lpf
      - 24.1 x 10.6 um

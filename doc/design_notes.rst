@@ -570,8 +570,8 @@ doc/layout_ilfq_lpf.png and doc/layout_ilfq_ota.png (``make layout-png``).
      - Wiring
      - Floorplan and matching
    * - ilfq_pd
-     - 68.7 x 107.1 um (7358 um2)
-     - 441 fF
+     - 69.0 x 107.1 um (7391 um2)
+     - 440 fF
      - The two paths are mirror images about the replica, which sits on the axis between the
        switches. Its collector bar feeds both switch sources alike on Metal2. The switch gate MIMs
        and resistors and the loads are mirrored too. The loads, the gate resistors and the bias
@@ -645,7 +645,7 @@ fast), against the schematic (``signoff sim CONFIG BENCH --schematic``):
      - 2.99 / 3.01 / 3.01 GHz
      - at least 3 GHz
    * - pd_null_error, 11 GHz, 30 degree steps
-     - +4.1 / -0.5 / +10.3 deg
+     - +3.3 / +0.3 / +7.5 deg
      - +9.9 deg at tt (no wire loads)
      - within +-15 deg
 
@@ -657,9 +657,10 @@ alone lowered the pole to 2.94 GHz at tt, so the difference is the model switch,
 How the fingers are written matters as much as the wiring. On Magic's netlist, each finger a
 transistor of its own, the mirror pole was 3.07 to 3.12 GHz and the PD's null -9.5, -10.2 and -5.9
 degrees at tt, slow and fast (the cells' configurations before the fingers were merged). Merged, as
-the schematic writes them, they are 3.51 to 3.56 GHz and +4.1, -0.5 and +10.3 degrees. The kit's
-model divides some per-device terms by ng (its outer fringe capacitance among them), so a finger
-written as ng=1 carries them whole. The merged netlist is the one that every row simulates.
+the schematic writes them, they are 3.51 to 3.56 GHz and, with the offset trim drawn, the null is
++3.3, +0.3 and +7.5 degrees. The kit's model divides some per-device terms by ng (its outer fringe
+capacitance among them), so a finger written as ng=1 carries them whole. The merged netlist is the
+one that every row simulates.
 
 On Magic's netlist the extraction moved the PD's null about 20 degrees of output phase earlier at
 every corner, from +9.9 to -9.5 degrees of the injector's in-phase point at tt. Runs of four theta
@@ -1023,7 +1024,7 @@ In-phase point: two ways to read it
 -----------------------------------
 
 The PD's null row (signoff/ilfq_pd.toml) takes the injector's in-phase point from the pulse's
-tone-rate timing and puts the null within +-15 degrees of it (+4.1 degrees at tt). The model takes it
+tone-rate timing and puts the null within +-15 degrees of it (+3.3 degrees at tt). The model takes it
 from the injected current at OUTP with the tank-driven part taken out, as Adler's relation needs it.
 That places the in-phase point 28 degrees later at tt, so the model's null error is -21 to -35 degrees
 over the corners. The tank-driven part is five times the injection (3.6 mS through the 330 ohm feed and

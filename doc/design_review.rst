@@ -87,7 +87,7 @@ present cells, and "CI" the sign-off run on a clean clone.
        runs of the loop benches). Recorded sweep (records/pd_null_corners.txt): null error 7.7 and
        1.7 degrees at slow, 14.8 and 4.2 degrees at fast, at 2.5 and 3.0 GHz, all within the
        +-15 degree budget; K_PD 54 mV/rad at fast, 2.5 GHz, against 120. On the extracted PD
-       (row pd_null_error of signoff/ilfq_pd.toml, 11 GHz, CI): +4.1, -0.5 and +10.3 degrees at
+       (row pd_null_error of signoff/ilfq_pd.toml, 11 GHz, CI): +3.3, +0.3 and +7.5 degrees at
        tt, slow and fast, within +-15 (design notes, Layout). Not run on the extraction at 2.5 and
        3.0 GHz.
    * - DR7

@@ -600,7 +600,9 @@ def pd(dev):
     stack(top, 24.9, 15.9, 26.3, 17.3, "metal1", "metal5")
 
     # input coupling, lag cap and the replica's emitter bypass in the bottom row
-    cin = mim(top, dev, "pd_cin", -31.6, -22.9)
+    # The coupling and lag caps' bottom plates are both wider than 10 um and face each other for more
+    # than 10 um, so they must stand 0.6 um apart (M5.f).
+    cin = mim(top, dev, "pd_cin", -31.9, -22.9)
     mim(top, dev, "pd_c115", -11.8, -14.1)
     mim(top, dev, "pd_cs", 0.9, -28.6)
     rect(top, "metal5", 0.0, -14.7, 0.6, -2.0)

@@ -61,7 +61,7 @@ The drawn cells' own rows, from their extraction in the same CI run:
 
 | Cell | DRC, LVS | Size | Wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| ilfq_pd | clean, match | 59.7 x 75.6 um | 152 fF | pd_null_error, 11 GHz (within +-15 deg) | +3.2 deg | +0.2 deg | +7.4 deg |
+| ilfq_pd | clean, match | 69.0 x 107.1 um | 440 fF | pd_null_error, 11 GHz (within +-15 deg) | +3.3 deg | +0.3 deg | +7.5 deg |
 | ilfq_lpf | clean, match | 24.1 x 10.6 um | 15 fF | lpf_pole, each path (at least 3 GHz) | 43.0 GHz | 37.3 GHz | 50.3 GHz |
 | ilfq_ota | clean, match | 144.8 x 173.2 um | 141 fF | ota_mirror_pole (at least 3 GHz) | 3.52 GHz | 3.51 GHz | 3.56 GHz |
 
