@@ -80,9 +80,9 @@ Performance
 
 Every figure below comes from the CI run on a clean clone of the version before the PD's offset trim
 (``.ci/run``, commit a5bc9b7). The CI run of this version, with the trim in place at code 16, met and
-missed the same rows. Its lock_drift moved by 0.05 degrees or less except at fast, 11 GHz (2.34 to
-0.33 degrees), its spur by up to 1.8 dB (fast, 11 GHz, -43.0 to -41.2 dBc), its swing by up to 5 mV,
-the PD's null to +3.2 / +0.2 / +7.4 degrees, the model's margin by up to 0.7 degrees, model_agreement
+missed the same rows. Its lock_drift moved by 0.14 degrees or less except at fast, 11 GHz (2.34 to
+0.32 degrees), its spur by up to 1.8 dB (fast, 11 GHz, -43.0 to -41.2 dBc), its swing by up to 5 mV,
+the PD's null to +3.3 / +0.3 / +7.5 degrees, the model's margin by up to 0.7 degrees, model_agreement
 to 8.5 %, and the model's pull-in to 1 or 2 of 4 starts; the README's table gives those figures. Its
 rows simulate the PD, the filter and the OTA from their extracted layout and the VCO, the injector and the
 bias cell from schematic, so signoff reports each as met or missed on the schematic. "Model" rows come
@@ -221,8 +221,8 @@ point.
      - missed
      - transistors, stretch
 
-Each drawn cell has a row of its own, on its extraction alone (the cell's own configuration in the same
-CI run):
+Each drawn cell has a row of its own, on its extraction alone (the cell's own configuration in the
+CI run of this version):
 
 .. list-table::
    :header-rows: 1

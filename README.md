@@ -40,15 +40,15 @@ Model rows come from the model, with its block runs made in that CI run.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.15 deg | | | at most 5 deg |
-| lock_drift: drift over the last 20 of 100 cycles after trim | 0.31 / 0.95 / 1.58 deg | 1.99 / 3.42 / 4.77 deg | 0.36 / 0.33 / 0.28 deg | at most 5 deg |
-| spur at f_out +- f_inj, same runs | -41.9 / -44.4 / -47.4 dBc | -42.3 / -45.3 / -47.1 dBc | -40.3 / -41.2 / -43.4 dBc | at most -30 dBc (stretch -36, met) |
-| vctrl_trimmed | 51.2 / 49.9 / 47.6 % | 50.4 / 49.0 / 49.0 % | 51.7 / 49.3 / 53.3 % | 20 to 80 % of VDD |
+| lock_typical: drift, 11 GHz, table code, control from mid-rail | 0.16 deg | | | at most 5 deg |
+| lock_drift: drift over the last 20 of 100 cycles after trim | 0.30 / 0.93 / 1.52 deg | 1.97 / 3.41 / 4.73 deg | 0.37 / 0.32 / 0.29 deg | at most 5 deg |
+| spur at f_out +- f_inj, same runs | -41.9 / -44.4 / -47.4 dBc | -42.3 / -45.3 / -47.0 dBc | -40.3 / -41.2 / -43.4 dBc | at most -30 dBc (stretch -36, met) |
+| vctrl_trimmed | 51.2 / 49.9 / 47.7 % | 50.4 / 49.0 / 49.0 % | 51.7 / 49.5 / 53.4 % | 20 to 80 % of VDD |
 | output_swing, zero to peak | 428 / 482 / 550 mV | 373 / 423 / 486 mV | 464 / 517 / 554 mV | at least 300 mV |
 | hbt_vce, largest over the run | 1.21 / 1.22 / 1.26 V | 1.20 / 1.21 / 1.26 V | 1.27 / 1.27 / 1.27 V | at most 1.5 V |
 | power | 8.01 / 8.02 / 8.03 mW | | | at most 15 mW at tt |
-| lock_mismatch, 5 samples at 11 GHz | 0.067 to 0.142 deg | | | at most 5 deg |
-| spur_mismatch, same samples | -42.9 to -42.1 dBc | | | at most -30 dBc |
+| lock_mismatch, 5 samples at 11 GHz | 0.084 to 0.216 deg | | | at most 5 deg |
+| spur_mismatch, same samples | -42.7 to -42.1 dBc | | | at most -30 dBc |
 | startup, code 0 / 15 | 4.1 / 5.8 ns | 3.9 / 8.7 ns | 3.7 / 4.6 ns | at most 10 ns |
 | hbt_vce_tone_off (the project's own row), code 0 / 15 | 1.26 / 1.20 V | 1.33 / 1.14 V | 1.26 / 1.26 V | at most 1.5 V |
 | pull_in (model), slowest of 4 starts from the rest | not locked | not locked | not locked | at most 200 ns (missed) |
